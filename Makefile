@@ -1,0 +1,39 @@
+# NAVSET build and verification
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all lock test signoff pending bench clean
+
+all: lock
+
+# Python environment for the benches, the meter and the tests
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# main job: the loop at typical, with its frequency and f*Rs*C
+lock: $(VENV)/ready
+	signoff sim signoff/navset.toml lock --corner tt
+
+# unit tests of the meter and the bench arithmetic
+test: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -v
+
+# one bench at one corner, for example make bench BENCH=powerdown CORNER=ff_hot
+BENCH ?= lock
+CORNER ?= tt
+bench: $(VENV)/ready
+	signoff sim signoff/navset.toml $(BENCH) --corner $(CORNER)
+
+# whole sign-off; SIGNOFF OPEN passes with every open item listed in signoff/pending
+signoff: $(VENV)/ready
+	signoff run signoff/navset.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+* NAVSET bench sources
+
+* PMIC bias reference
+* A PMOS mirror from the reference's own rail pushes IBIAS into the macro, so the pin
+* sees a real output resistance and a compliance limit near that rail.
+.subckt pmic_reference VSUP IBIAS iref=1u
+Iref DIODE 0 {iref}
+XMD DIODE DIODE VSUP VSUP sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMO IBIAS DIODE VSUP VSUP sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pmic_reference
+
+* supply rail
+* The source has 10 ohm of wiring and 100 pF of decoupling at the macro pin.
+.subckt bench_rail PIN VSS volts=1.2
+Vrail SOURCE VSS {volts}
+Rwire SOURCE PIN 10
+Cdecap PIN VSS 100p
+.ends bench_rail

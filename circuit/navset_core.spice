@@ -1,0 +1,18 @@
+* NAVSET analog core
+.subckt navset_core VDDA VDDD VSS IBIAS PD PRE FOUT
+
+XBIAS VDDA VSS IBIAS PD IBF IBV navset_bias
+XBRIDGE VDDA VSS PH1 PH2 PD PRE VA VB navset_bridge
+XFILTER VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON navset_filter
+XVCO VDDA VDDD VSS VOP VON VB IBV PD FOSC navset_vco
+XCLK VDDD VSS FOSC PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
+
+* wire loads between blocks
+XWPH1 PH1 VSS cparasitic c=10f $ clock generator to bridge switches
+XWPH2 PH2 VSS cparasitic c=10f $ clock generator to bridge switches
+XWCH CHOP VSS cparasitic c=10f $ clock generator to filter chopper
+XWCHB CHOPB VSS cparasitic c=10f $ clock generator to filter chopper
+XWOP VOP VSS cparasitic c=5f $ filter to VCO
+XWON VON VSS cparasitic c=5f $ filter to VCO
+XWOSC FOSC VSS cparasitic c=5f $ VCO to clock generator
+.ends navset_core

@@ -1,0 +1,1 @@
+"""NAVSET die-temperature sensor."""
