@@ -7,7 +7,7 @@ XRAILA VDDA_SRC 0 bench_rail volts={vdd}
 XRAILD VDDD_SRC 0 bench_rail volts={vddd}
 VSENSEA VDDA_SRC VDDA 0
 VSENSED VDDD_SRC VDDD 0
-VREF VREFSUP 0 {vdd}
+XRAILR VREFSUP 0 bench_rail volts={vdd}
 XREF VREFSUP IBIAS_SRC pmic_reference iref=1u
 VSENSEI IBIAS_SRC IBIAS 0
 VPDIN PDIN 0 {vddd}
@@ -21,15 +21,15 @@ CFOUT FOUT 0 50f
 .option method=gear reltol=1e-5
 .control
 save i(vsensea) i(vsensed) i(vsensei) v(ibias)
-tran 20n 20u
+tran 20n 20u uic
 meas tran supply avg i(vsensea) from=10u to=20u
 meas tran pin avg i(vsensei) from=10u to=20u
 meas tran logic avg i(vsensed) from=10u to=20u
 meas tran pin_volts avg v(ibias) from=10u to=20u
-let analog_current_ua = -(supply + pin) * 1e6
-let vdda_current_ua = -supply * 1e6
-let ibias_pin_ua = -pin * 1e6
-let logic_current_ua = -logic * 1e6
+let analog_current_ua = (supply + pin) * 1e6
+let vdda_current_ua = supply * 1e6
+let ibias_pin_ua = pin * 1e6
+let logic_current_ua = logic * 1e6
 print analog_current_ua vdda_current_ua ibias_pin_ua logic_current_ua pin_volts
 .endc
 .end

@@ -7,7 +7,7 @@ XRAILA VDDA_SRC 0 bench_rail volts={vdd}
 XRAILD VDDD_SRC 0 bench_rail volts={vddd}
 VSENSEA VDDA_SRC VDDA 0
 VSENSED VDDD_SRC VDDD 0
-VREF VREFSUP 0 {vdd}
+XRAILR VREFSUP 0 bench_rail volts={vdd}
 XREF VREFSUP IBIAS_SRC pmic_reference iref=1u
 VSENSEI IBIAS_SRC IBIAS 0
 XPDDRV PD PDIN VDDD 0 sg13g2_buf_2
@@ -24,7 +24,7 @@ CFOUT FOUT 0 50f
 .option method=gear reltol=1e-5
 .control
 save v(fout)
-tran 5n 482u
+tran 1n 482u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup_fout.txt v(fout)

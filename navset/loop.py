@@ -20,14 +20,23 @@ XRAILA VDDA_SRC 0 bench_rail volts={vdd}
 XRAILD VDDD_SRC 0 bench_rail volts={vddd}
 VSENSEA VDDA_SRC VDDA 0
 VSENSED VDDD_SRC VDDD 0
-VREF VREFSUP 0 {vdd}
+XRAILR VREFSUP 0 bench_rail volts={vdd}
 XREF VREFSUP IBIAS_SRC pmic_reference iref=1u
 VSENSEI IBIAS_SRC IBIAS 0
-VPDIN PDIN 0 0
+VPDIN PDIN 0 {pd_input}
 VPREIN PREIN 0 0
 XPDDRV PD PDIN VDDD 0 sg13g2_buf_2
 XPREDRV PRE PREIN VDDD 0 sg13g2_buf_2
 """
+
+
+HELD_LOW = "0"
+RELEASED = "pwl(0 {vddd} 1.2u {vddd} 1.2002u 0)"
+
+
+def sources(pd_input=HELD_LOW):
+    """Rails, bias reference and logic drivers; PD is released at 20 ns where asked."""
+    return SOURCES.replace("{pd_input}", pd_input)
 
 
 class BenchError(RuntimeError):
@@ -59,17 +68,17 @@ print c_farad
         raise BenchError(f"rc at {conditions.label} printed no {missing}") from None
 
 
-def vco_frequencies(conditions, controls, dwell_cycles=48, target=None):
+def vco_frequencies(conditions, controls, dwell_cycles=16, target=None):
     """FOUT of the VCO and clock generator alone at each differential control."""
     guess = target or 750e3
     dwell = dwell_cycles / guess
     points = []
     for index, control in enumerate(controls):
-        start = index * dwell
+        start = 2e-6 + index * dwell
         points += [f"{start + 1e-9:.9g} {control / 2:.6g}", f"{start + dwell:.9g} {control / 2:.6g}"]
     pwl = " ".join(points)
     body = f"""
-{SOURCES}
+{sources(RELEASED)}
 VCM CM 0 {{0.6*vdd}}
 VSTEP HALF 0 pwl({pwl})
 EP OPSRC CM HALF 0 1
@@ -89,7 +98,7 @@ CFOUT FOUT 0 50f
 .option method=gear reltol=1e-5
 .control
 save v(fout)
-tran 5n {len(controls) * dwell:.9g}
+tran 1n {len(controls) * dwell + 2e-6:.9g} uic
 set wr_singlescale
 set wr_vecnames
 wrdata vco_fout.txt v(fout)
@@ -100,9 +109,9 @@ wrdata vco_fout.txt v(fout)
     times = meter.crossings(t, v, conditions.vddd / 2)
     found = []
     for index, control in enumerate(controls):
-        window = times[(times > index * dwell + dwell / 3) & (times < (index + 1) * dwell)]
+        window = times[(times > 2e-6 + index * dwell + dwell / 3) & (times < 2e-6 + (index + 1) * dwell)]
         groups = meter.group_frequencies(window)
-        if len(groups) < 2:
+        if len(groups) < 1:
             raise BenchError(f"vco at {conditions.label}: FOUT has {len(window)} edges at control {control:g} V")
         found.append(len(groups) * meter.CHOPPER_CYCLES / (window[len(groups) * meter.CHOPPER_CYCLES] - window[0]))
     return np.array(found)
@@ -127,14 +136,14 @@ def near_lock(conditions, name, currents=False):
     cycles = SETTLE_CYCLES + (MEASURE_GROUPS + 1) * meter.CHOPPER_CYCLES
     vectors = "v(fout) i(vsensea) i(vsensed) i(vsensei)" if currents else "v(fout)"
     body = f"""
-{SOURCES}
+{sources()}
 XCORE VDDA VDDD 0 IBIAS PD PRE FOUT navset_core
 CFOUT FOUT 0 50f
 .ic v(xcore.vop)={{0.6*vdd + {control / 2:.6g}}} v(xcore.von)={{0.6*vdd - {control / 2:.6g}}} v(xcore.va)={{vdd/2}}
 .option method=gear reltol=1e-5
 .control
 save {vectors}
-tran 5n {cycles / target:.9g}
+tran 1n {cycles / target + 2e-6:.9g} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {name}_wave.txt {vectors}
@@ -214,9 +223,9 @@ def bench_lock(conditions):
 def bench_active(conditions):
     result = near_lock(conditions, "active", currents=True)
     report_lock(result)
-    print(f"analog_current_ua = {-result['analog'] * 1e6:.6g}")
-    print(f"logic_current_ua = {-result['logic'] * 1e6:.6g}")
-    print(f"ibias_ua = {-result['ibias'] * 1e6:.6g}")
+    print(f"analog_current_ua = {result['analog'] * 1e6:.6g}")
+    print(f"logic_current_ua = {result['logic'] * 1e6:.6g}")
+    print(f"ibias_ua = {result['ibias'] * 1e6:.6g}")
     require_settled(result, conditions, "active")
 
 

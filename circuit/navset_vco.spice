@@ -1,0 +1,111 @@
+* NAVSET ring VCO
+.subckt navset_vco VDDA VDDD VSS VOP VON VB IBV PD FOSC
+
+* power-down inverse
+XMPDP PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static logic, long for low leakage
+XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static logic, long for low leakage
+
+* amplifier tail from IBV
+XMIB IBV IBV VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode for the 0.2 uA the bias block sinks
+XMIBC NT IBV VDDA VDDA sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the IBV diode
+XMNT NT NT VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail diode
+XMNTS NT PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks the tail line low
+XMTAIL TAIL NT VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.2 uA tail
+
+* centre current, VB forced across Rv
+* X follows VB, so the centre current is VDDA/(2 Rv) and follows the bridge's 1/Rs.
+XMA1 DM X TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, leaves the tail 0.15 V at ss, -40 C
+XMA2 OUT VB TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMA1
+XML1 DM DM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
+XML2 OUT DM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XML1
+XCOUT OUT VDDA cap_cmim w=8u l=8u $ 0.1 pF, dominant pole of the Rv loop
+XMPASS X OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries the centre current with 0.4 V across at ss, 1.08 V
+XMOFF OUT PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns the pass device off in power-down
+XRV1 X RV1 VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
+XRV2 RV1 RV2 VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
+XRV3 RV2 RV3 VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
+XRV4 RV3 VSS VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
+
+* centre copy and fixed share
+XMCOPY NC OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to the pass device
+XMNC NC NC VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ centre current diode
+XMFIX PSUM NC VSS VSS sg13_lv_nmos w=1.4u l=4u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ 0.7 of the centre current, the ring never drops below it
+XMT1 S1 NC VSS VSS sg13_lv_nmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.3 of the centre current, one side of the steering tail
+XMT2 S2 NC VSS VSS sg13_lv_nmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches XMT1
+
+* steering pair
+XMD1 PSUM VOP S1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for gm, so Rd sets most of the steering gain
+XMD2 VDDA VON S2 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMD1
+XRD1 S1 RD1 VSS rhigh w=3u l=358u $ Rd unit, three units give Kv near 1.5 /V
+XRD2 RD1 RD2 VSS rhigh w=3u l=358u $ Rd unit, three units give Kv near 1.5 /V
+XRD3 RD2 S2 VSS rhigh w=3u l=358u $ Rd unit, three units give Kv near 1.5 /V
+
+* ring bias lines
+XMSUM PSUM PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ring current reference
+XMSUMS PSUM PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks PSUM high
+XMNBC NB PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of PSUM for the NMOS starvers
+XMNB NB NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NMOS starver reference
+XMNBS NB PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parks NB low
+
+* ring, nine stages
+XMSP0 P0 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP0 R1 R0 P0 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN0 R1 R0 N0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN0 N0 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC0 R1 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL0 R1 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
+XMSP1 P1 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP1 R2 R1 P1 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN1 R2 R1 N1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN1 N1 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC1 R2 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL1 R2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
+XMSP2 P2 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP2 R3 R2 P2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN2 R3 R2 N2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN2 N2 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC2 R3 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL2 R3 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
+XMSP3 P3 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP3 R4 R3 P3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN3 R4 R3 N3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN3 N3 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC3 R4 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL3 R4 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
+XMSP4 P4 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP4 R5 R4 P4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN4 R5 R4 N4 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN4 N4 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC4 R5 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL4 R5 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
+XMSP5 P5 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP5 R6 R5 P5 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN5 R6 R5 N5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN5 N5 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC5 R6 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL5 R6 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
+XMSP6 P6 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP6 R7 R6 P6 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN6 R7 R6 N6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN6 N6 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC6 R7 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL6 R7 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
+XMSP7 P7 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP7 R8 R7 P7 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN7 R8 R7 N7 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN7 N7 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC7 R8 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL7 R8 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
+XMSP8 P8 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
+XMP8 R0 R8 P8 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+XMN8 R0 R8 N8 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
+XMSN8 N8 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
+XC8 R0 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XMCL8 R0 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
+
+* level restorer
+XMO1P O1 R0 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first restorer stage
+XMO1N O1 R0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ first restorer stage
+XMO2P FOSC O1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the divider clock pin
+XMO2N FOSC O1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the divider clock pin
+.ends navset_vco
