@@ -4,13 +4,13 @@
 
 The plan costed the near-lock benches at about 6 000 loop cycles for the whole sign-off and expected CI to fit in 30 minutes. The first runs of the whole loop showed that one loop cycle costs far more CPU than that allows.
 
-| Run (schematic, tt, 1.2 V, 27 °C, method=gear) | Elements | Timepoints per µs | CPU |
+| Run (schematic, tt, 1.2 V, 27 °C, method=gear) | Elements | Timepoints | CPU |
 |---|---|---|---|
 | Bridge alone with ideal clocks, reltol 1e-5 | 45 | 590 per loop cycle | 0.47 s per loop cycle |
-| Clock generator alone (first cut, 16 delay cells), reltol 1e-5 | about 300 MOS | 920 | 8.7 s per µs |
-| Clock generator alone (two delay cells a side), reltol 1e-4 | about 240 MOS | 660 | 8.6 s per µs |
-| VCO, bias and clock generator, reltol 1e-5, 6 µs from power-up | about 330 | 1 400 | 26 s per µs of run, about 35 s per loop cycle |
-| Whole loop (first-cut VCO), reltol 1e-5, 13 µs | about 540 | 1 760 | 47 s per loop cycle |
+| Clock generator alone (first cut, 16 delay cells), reltol 1e-5 | about 300 MOS | 920 per µs | 8.7 s per µs |
+| Clock generator alone (two delay cells a side), reltol 1e-4 | about 240 MOS | 660 per µs | 8.6 s per µs |
+| VCO, bias and clock generator, reltol 1e-5, 6 µs from power-up | about 330 | 1 400 per µs | 26 s per µs of run, about 35 s per loop cycle |
+| Whole loop (first-cut VCO), reltol 1e-5, 13 µs | about 540 | 1 760 per µs | 47 s per loop cycle |
 
 ## Cause
 
