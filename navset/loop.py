@@ -136,6 +136,7 @@ def near_lock(conditions, name, currents=False):
     cycles = SETTLE_CYCLES + (MEASURE_GROUPS + 1) * meter.CHOPPER_CYCLES
     vectors = "v(fout) i(vsensea) i(vsensed) i(vsensei)" if currents else "v(fout)"
     body = f"""
+.include "{spice.CORE}"
 {sources()}
 XCORE VDDA VDDD 0 IBIAS PD PRE FOUT navset_core
 CFOUT FOUT 0 50f

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "bench" / "fixture.spice"
+CORE = ROOT / "circuit" / "navset_core.spice"
 
 _ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file|"

@@ -63,7 +63,8 @@ The CPU times below were measured on this machine with one ngspice thread, metho
 | Run | CPU |
 |---|---|
 | Short benches in CI (powerdown, filter_ac and bridge_dc at their corners, and the planted fault) | 3.5 CPU-minutes, 1.5 minutes on 8 cores |
-| Clock generator alone, reltol 1e-4 | 8.6 s per µs |
+| Clock generator alone, reltol 1e-5 | 9.6 s per µs, 12.8 s per loop cycle |
+| VCO alone, reltol 1e-5 | 3.6 s per µs, 4.8 s per loop cycle |
 | VCO, bias and clock generator from power-up, reltol 1e-5 | 26 s per µs, about 35 s per loop cycle |
 | Whole loop with the first-cut VCO, reltol 1e-5 | 47 s per loop cycle |
 
