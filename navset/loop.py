@@ -163,7 +163,7 @@ wrdata {name}_wave.txt {vectors}
     window = (times[first], times[last])
     frequency = (last - first) / (window[1] - window[0])
     result = {"frequency": frequency, "rs": rs, "c": c, "control": control, "kv": kv, "settle_ppm": settle_ppm,
-              "settled": settled, "window": window, "start_ppm": (frequencies.mean() / target - 1) * 1e6}
+              "settled": settled, "window": window, "start_ppm": (groups[0] / target - 1) * 1e6}
     if currents:
         for column, key in ((2, "analog"), (3, "logic"), (4, "ibias")):
             t_current, current = meter.read_wave(wave, column=column)
