@@ -3,7 +3,7 @@
 NAVSET is a die-temperature sensor hard macro for a power-management chip on IHP SG13G2. A frequency-locked loop drives a ring oscillator until its loop frequency f equals 1/(Rs·C), where Rs is an rhigh resistor (TC1 −2300 ppm/K) and C a 1 pF cap_cmim capacitor. The loop runs near 750 kHz at 27 °C and rises about 0.23 %/K. A SystemVerilog sequencer (not built yet) turns f into a code by counting a 50 MHz reference over whole loop cycles.
 
 ```bash
-make lock     # main job: the loop at typical, with its frequency and f*Rs*C
+make lock     # main job: the loop at typical, with its frequency and f*Rs*C (over an hour of CPU)
 make test     # unit tests of the frequency meter and the bench arithmetic
 ```
 
@@ -36,6 +36,17 @@ The bridge compares the charge that C removes from node A at every cycle with th
 | PD | input | 1 powers the core down |
 | PRE | input | 1 connects node A to VB and shorts VOP to VON |
 | FOUT | output | Loop clock f |
+
+## Blocks
+
+| Block | Ports | First cut |
+|---|---|---|
+| navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs of 8 rhigh units 3 µm wide (1.33 MΩ), R1 and R2 of 4 units each, C and 16 Cf units of 1 pF cap_cmim, T-switches parked at the bridge head, PMOS power-down header |
+| navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON | Chopped telescopic OTA, NMOS pair with rhigh degeneration and Widlar tails, regulated cascodes, CMFB to 0.6·VDDA, Co of 44 pF |
+| navset_bias | VDDA VSS IBIAS PD IBF IBV | IBIAS diode behind a PMOS switch that PD opens, 0.2 µA sink for the VCO |
+| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD FOSC | Amplifier forcing VB across Rv, degenerated steering pair, 9 current-starved stages with 50 fF cap_cmim loads, at 2/(Rs·C) |
+| navset_clkgen | VDDD VSS FOSC PD PH1 PH2 CHOP CHOPB FOUT | Kit standard cells: divide by two, non-overlap generator, ripple divide by eight, break-before-make chopper phases |
+| navset_core | VDDA VDDD VSS IBIAS PD PRE FOUT | The five blocks and their wire loads |
 
 ## Results
 
