@@ -69,9 +69,13 @@ print c_farad
 
 
 def vco_frequencies(conditions, controls, dwell_cycles=16, target=None):
-    """FOUT of the VCO and clock generator alone at each differential control."""
+    """FOUT of the VCO and clock generator alone at each differential control.
+
+    Each control is held for dwell_cycles periods of 0.7 times the target, so a VCO that
+    runs slow at that control still gives one whole chopper period to measure.
+    """
     guess = target or 750e3
-    dwell = dwell_cycles / guess
+    dwell = dwell_cycles / (0.7 * guess)
     points = []
     for index, control in enumerate(controls):
         start = 2e-6 + index * dwell
