@@ -20,7 +20,7 @@ XRAILA VDDA_SRC 0 bench_rail volts={vdd}
 XRAILD VDDD_SRC 0 bench_rail volts={vddd}
 VSENSEA VDDA_SRC VDDA 0
 VSENSED VDDD_SRC VDDD 0
-XRAILR VREFSUP 0 bench_rail volts={vdd}
+XRAILR VREFSUP 0 bench_rail volts={vdd} ramp=1u
 XREF VREFSUP IBIAS_SRC pmic_reference iref=1u
 VSENSEI IBIAS_SRC IBIAS 0
 VPDIN PDIN 0 {pd_input}
@@ -31,12 +31,31 @@ XPREDRV PRE PREIN VDDD 0 sg13g2_buf_2
 
 
 HELD_LOW = "0"
+FAST_RAMP = "10n"
+CAP_PLATE = "1"
 RELEASED = "pwl(0 {vddd} 1.2u {vddd} 1.2002u 0)"
 
 
-def sources(pd_input=HELD_LOW):
-    """Rails, bias reference and logic drivers; PD is released at 20 ns where asked."""
-    return SOURCES.replace("{pd_input}", pd_input)
+def sources(pd_input=HELD_LOW, ramp="1u"):
+    """Rails, bias reference and logic drivers; PD is released after the ramp where asked."""
+    text = SOURCES.replace("{pd_input}", pd_input)
+    return text.replace("bench_rail volts={vdd}", f"bench_rail volts={{vdd}} ramp={ramp}").replace(
+        "bench_rail volts={vddd}", f"bench_rail volts={{vddd}} ramp={ramp}")
+
+
+def preset(control):
+    """Initial conditions near lock, on the nodes and on the inner plates of the cap_cmim arrays.
+
+    A cap_cmim has an inner node behind its series resistor, which uic would start at 0 V, so
+    the presets are given there too. The rails ramp in 10 ns, too short for the PMOS junctions
+    to pull the preset outputs towards the rising supply.
+    """
+    op, on = f"{{0.6*vdd + {control / 2:.6g}}}", f"{{0.6*vdd - {control / 2:.6g}}}"
+    nodes = {"xcore.vop": op, "xcore.von": on, "xcore.va": "{vdd/2}"}
+    nodes |= {f"xcore.xfilter.xco{k}.{CAP_PLATE}": op for k in range(1, 8)}
+    nodes |= {"xcore.xfilter.xcm1.1": op, "xcore.xfilter.xcm2.1": on}
+    nodes |= {f"xcore.xbridge.xcf{k}.{CAP_PLATE}": "{vdd/2}" for k in range(1, 17)}
+    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
 
 
 class BenchError(RuntimeError):
@@ -141,10 +160,10 @@ def near_lock(conditions, name, currents=False):
     vectors = "v(fout) i(vsensea) i(vsensed) i(vsensei)" if currents else "v(fout)"
     body = f"""
 .include "{spice.CORE}"
-{sources()}
+{sources(ramp=FAST_RAMP)}
 XCORE VDDA VDDD 0 IBIAS PD PRE FOUT navset_core
 CFOUT FOUT 0 50f
-.ic v(xcore.vop)={{0.6*vdd + {control / 2:.6g}}} v(xcore.von)={{0.6*vdd - {control / 2:.6g}}} v(xcore.va)={{vdd/2}}
+{preset(control)}
 .option method=gear reltol=1e-5
 .control
 save {vectors}
