@@ -53,7 +53,7 @@ def preset(control):
     op, on = f"{{0.6*vdd + {control / 2:.6g}}}", f"{{0.6*vdd - {control / 2:.6g}}}"
     nodes = {"xcore.vop": op, "xcore.von": on, "xcore.va": "{vdd/2}"}
     nodes |= {f"xcore.xfilter.xco{k}.{CAP_PLATE}": op for k in range(1, 8)}
-    nodes |= {"xcore.xfilter.xcm1.1": op, "xcore.xfilter.xcm2.1": on}
+    nodes |= {f"xcore.xfilter.xcm1.{CAP_PLATE}": op, f"xcore.xfilter.xcm2.{CAP_PLATE}": on}
     nodes |= {f"xcore.xbridge.xcf{k}.{CAP_PLATE}": "{vdd/2}" for k in range(1, 17)}
     return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
 
