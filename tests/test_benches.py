@@ -118,3 +118,14 @@ def test_wakeup_post_fails_on_a_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     assert wakeup.main() == 1
+
+
+# near-lock preset
+
+def test_preset_splits_the_control_and_covers_every_capacitor_array():
+    card = loop.preset(-0.05)
+    assert card.startswith(".ic ")
+    assert "v(xcore.vop)={0.6*vdd + -0.025}" in card
+    assert "v(xcore.von)={0.6*vdd - -0.025}" in card
+    assert sum(f"v(xcore.xbridge.xcf{k}.1)={{vdd/2}}" in card for k in range(1, 17)) == 16
+    assert sum(f"v(xcore.xfilter.xco{k}.1)={{0.6*vdd + -0.025}}" in card for k in range(1, 8)) == 7
