@@ -65,7 +65,7 @@ Every figure below comes from a schematic simulation (no layout exists yet). The
 | DC current out of node A, each phase held | | | 0.0009 pA | 80 pA | bridge_dc |
 | Charge-sharing on-resistance at VA = VDDA/2 | | 14.8 kΩ | 3.5 kΩ | 3 kΩ at ss_cold | bridge_dc |
 
-The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slow MOS, resistor and capacitor wcs) at 1.08 V and −40 °C, and ff_hot (fast MOS, resistor and capacitor bcs) at 1.32 V and 125 °C. The rows of the loop itself (lock, active current, wake-up, loop error, supply sensitivity) have no figure yet. Their benches exist (navset/loop.py and bench/wakeup.sp) but run outside CI in long/navset.toml, because a near-lock run of the transistor loop costs more than an hour of CPU. The model, the resolution estimate, the trim, the sequencer and the layout are not built yet. signoff/pending lists each of these with its reason.
+The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slow MOS, resistor and capacitor wcs) at 1.08 V and −40 °C, and ff_hot (fast MOS, resistor and capacitor bcs) at 1.32 V and 125 °C. The rows of the loop itself (lock, active current, wake-up, loop error, supply sensitivity) have no figure yet. Their benches exist (navset/loop.py and bench/wakeup.sp) but run outside CI in long/navset.toml, because a near-lock run of the transistor loop costs more than an hour of CPU. One shortened lock run at tt (24 settling cycles instead of 160, 48 loop cycles in all, 41 CPU-minutes, schematic) started 0.6 % above 1/(Rs·C), dipped to f·Rs·C = 0.988 and was still rising through 0.9955 at its end, 2 400 ppm per chopper period, so its settledness check refused it. The loop acquires in the right direction, and it needs more cycles than one CPU-hour buys to lock. The model, the resolution estimate, the trim, the sequencer and the layout are not built yet. signoff/pending lists each of these with its reason.
 
 ## Simulation cost
 
