@@ -4,7 +4,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test signoff long pending bench clean
+.PHONY: all lock test signoff pending bench clean
 
 all: lock
 
@@ -14,9 +14,9 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# main job: the loop at typical, with its frequency and f*Rs*C (more than an hour of CPU)
+# main job: the loop at typical from near lock, with its frequency, f*Rs*C and CPU per loop cycle
 lock: $(VENV)/ready
-	signoff sim long/navset.toml lock --corner tt
+	signoff sim signoff/navset.toml lock --corner tt
 
 # unit tests of the meter and the bench arithmetic
 test: $(VENV)/ready
@@ -26,15 +26,11 @@ test: $(VENV)/ready
 BENCH ?= lock
 CORNER ?= tt
 bench: $(VENV)/ready
-	signoff sim long/navset.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/navset.toml $(BENCH) --corner $(CORNER)
 
 # whole sign-off; SIGNOFF OPEN passes with every open item listed in signoff/pending
 signoff: $(VENV)/ready
 	signoff run signoff/navset.toml
-
-# whole-loop benches too, outside CI; several CPU-hours on 8 cores
-long: $(VENV)/ready
-	signoff run long/navset.toml --out build/signoff/navset-long
 
 pending:
 	@cat signoff/pending

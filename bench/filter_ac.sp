@@ -1,122 +1,196 @@
-* filter_ac: CMFB loop gain, DC gain, Gm and current of navset_filter
+* filter_ac: gain, Gm*Rs, noise, current and CMFB loop gain of navset_filter
+.include fixture.spice
 
-* supplies, one per filter so each current is its own
+* Every filter copy has its own supply, bias reference, drivers and bridge-like source, so that no AC
+* excitation of one copy reaches another through a shared node.
 Vdd vdd 0 {vdd}
-Vfa vdda 0 {vdd}
-Vfb vddb 0 {vdd}
-Vfc vddc 0 {vdd}
-Vfd vddd 0 {vdd}
 
-* static controls through kit cells
-Xchop chop vdd vdd 0 sg13g2_buf_1
-Xchopb chopb 0 vdd 0 sg13g2_buf_1
-Xpd pd 0 vdd 0 sg13g2_buf_1
-Xpre pre 0 vdd 0 sg13g2_buf_1
+* Rs of the bridge, for Gm*Rs
+XRs rs1 rs2 0 rhigh w=3u l=2864u
+Vrs1 rs1 0 {vdd}
+Vrs2 rs2 0 {vdd/2}
 
-* bridge nodes from one 333 kohm divider, VA on Cf
-* Both inputs share the divider so that the open-loop pair sees exactly zero differential DC.
-Rq1 vdd vq 667k
-Rq2 vq 0 667k
-Vina va vq dc 0 ac 0.5
-Vinb vb vq dc 0 ac -0.5
-Cf va 0 16p
-
-* IBIAS for each filter from a PMOS mirror
-Iref mref 0 1u
-XMr mref mref vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMoa ibiasa mref vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMob ibiasb mref vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMoc ibiasc mref vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMod ibiasd mref vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* A: differential gain, supply current
-XBa vdd 0 ibiasa pd ibfa ibva navset_bias
+* A: differential gain, noise and supply current
+Vsa vdda 0 {vdd}
+XRfa vdd ibiasa pmic_reference iref=1u
+XBa vdd 0 ibiasa pda ibfa ibva navset_bias
 Vibva ibva 0 {vdd/2}
-XFa vdda 0 va vb chop chopb ibfa pd pre vopa vona navset_filter
-Cga vopa 0 50f
-Cgb vona 0 50f
+XCHa chopa vdd vdd 0 sg13g2_buf_1
+XCBa chopba 0 vdd 0 sg13g2_buf_1
+XPDa pda 0 vdd 0 sg13g2_buf_1
+XPRa prea 0 vdd 0 sg13g2_buf_1
+Rqa1 vdd vqa 667k
+Rqa2 vqa 0 667k
+Vina vaa vqa dc 0 ac 1
+Cfa vaa 0 16p
+XFa vdda 0 vaa vqa chopa chopba ibfa pda prea vopa vona navset_filter
+Cla vopa 0 50f
+Clb vona 0 50f
 
-* B: common-mode impedance with the CMFB loop closed
-XBb vdd 0 ibiasb pd ibfb ibvb navset_bias
-Vibvb ibvb 0 {vdd/2}
-XFb vddb 0 vq vq chop chopb ibfb pd pre vopb vonb navset_filter
-Cgc vopb 0 50f
-Cgd vonb 0 50f
-Iinb1 0 vopb dc 0 ac 1
-Iinb2 0 vonb dc 0 ac 1
+* L, N, H: Gm into a differential short at IBIAS 0.8, 1.0 and 1.2 uA
+Vsl vddl 0 {vdd}
+XRfl vdd ibiasl pmic_reference iref=0.8u
+XBl vdd 0 ibiasl pdl ibfl ibvl navset_bias
+Vibvl ibvl 0 {vdd/2}
+XCHl chopl vdd vdd 0 sg13g2_buf_1
+XCBl chopbl 0 vdd 0 sg13g2_buf_1
+XPDl pdl 0 vdd 0 sg13g2_buf_1
+XPRl prel 0 vdd 0 sg13g2_buf_1
+Rql1 vdd vql 667k
+Rql2 vql 0 667k
+Vinl val vql dc 0 ac 1
+Cfl val 0 16p
+XFl vddl 0 val vql chopl chopbl ibfl pdl prel vopl vonl navset_filter
+Vshl vopl vonl 0
 
-* C: the same with the load gates held at their operating point
-* vlg follows the quiet copy E, so C keeps its bias while the CMFB loop is killed for AC (T = Zopen/Zclosed - 1, Blackman).
-XBc vdd 0 ibiasc pd ibfc ibvc navset_bias
-Vibvc ibvc 0 {vdd/2}
-XFc vddc 0 vq vq chop chopb ibfc pd pre vopc vonc navset_filter
-Cge vopc 0 50f
-Cgf vonc 0 50f
-Iinc1 0 vopc dc 0 ac 1
-Iinc2 0 vonc dc 0 ac 1
-Ehold xfc.vlg 0 xfe.vlg 0 1
+Vsn vddn 0 {vdd}
+XRfn vdd ibiasn pmic_reference iref=1u
+XBn vdd 0 ibiasn pdn ibfn ibvn navset_bias
+Vibvn ibvn 0 {vdd/2}
+XCHn chopn vdd vdd 0 sg13g2_buf_1
+XCBn chopbn 0 vdd 0 sg13g2_buf_1
+XPDn pdn 0 vdd 0 sg13g2_buf_1
+XPRn pren 0 vdd 0 sg13g2_buf_1
+Rqn1 vdd vqn 667k
+Rqn2 vqn 0 667k
+Vinn van vqn dc 0 ac 1
+Cfn van 0 16p
+XFn vddn 0 van vqn chopn chopbn ibfn pdn pren vopn vonn navset_filter
+Vshn vopn vonn 0
 
-* D: outputs held at 0.6*VDDA, for the transconductance
-XBd vdd 0 ibiasd pd ibfd ibvd navset_bias
-Vibvd ibvd 0 {vdd/2}
-XFd vddd 0 va vb chop chopb ibfd pd pre vopd vond navset_filter
-Vopd vopd 0 {0.6*vdd}
-Vond vond 0 {0.6*vdd}
+Vsh vddh 0 {vdd}
+XRfh vdd ibiash pmic_reference iref=1.2u
+XBh vdd 0 ibiash pdh ibfh ibvh navset_bias
+Vibvh ibvh 0 {vdd/2}
+XCHh choph vdd vdd 0 sg13g2_buf_1
+XCBh chopbh 0 vdd 0 sg13g2_buf_1
+XPDh pdh 0 vdd 0 sg13g2_buf_1
+XPRh preh 0 vdd 0 sg13g2_buf_1
+Rqh1 vdd vqh 667k
+Rqh2 vqh 0 667k
+Vinh vah vqh dc 0 ac 1
+Cfh vah 0 16p
+XFh vddh 0 vah vqh choph chopbh ibfh pdh preh voph vonh navset_filter
+Vshh voph vonh 0
 
-* E: quiet copy of B that sets the held vlg
-Vfe vdde 0 {vdd}
-XMoe ibiase mref vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBe vdd 0 ibiase pd ibfe ibve navset_bias
-Vibve ibve 0 {vdd/2}
-XFe vdde 0 vq vq chop chopb ibfe pd pre vope vone navset_filter
-Cgg vope 0 50f
-Cgh vone 0 50f
+* V and I: CMFB loop broken by the filter's own probes, voltage injection in V, current injection in I
+Vsv vddv 0 {vdd}
+XRfv vdd ibiasv pmic_reference iref=1u
+XBv vdd 0 ibiasv pdv ibfv ibvv navset_bias
+Vibvv ibvv 0 {vdd/2}
+XCHv chopv vdd vdd 0 sg13g2_buf_1
+XCBv chopbv 0 vdd 0 sg13g2_buf_1
+XPDv pdv 0 vdd 0 sg13g2_buf_1
+XPRv prev 0 vdd 0 sg13g2_buf_1
+Rqv1 vdd vqv 667k
+Rqv2 vqv 0 667k
+Cfv vqv 0 16p
+XFv vddv 0 vqv vqv chopv chopbv ibfv pdv prev vopv vonv navset_filter probe_v=1
+Clc vopv 0 50f
+Cld vonv 0 50f
 
-.option method=gear
+Vsi vddi 0 {vdd}
+XRfi vdd ibiasi pmic_reference iref=1u
+XBi vdd 0 ibiasi pdi ibfi ibvi navset_bias
+Vibvi ibvi 0 {vdd/2}
+XCHi chopi vdd vdd 0 sg13g2_buf_1
+XCBi chopbi 0 vdd 0 sg13g2_buf_1
+XPDi pdi 0 vdd 0 sg13g2_buf_1
+XPRi prei 0 vdd 0 sg13g2_buf_1
+Rqi1 vdd vqi 667k
+Rqi2 vqi 0 667k
+Cfi vqi 0 16p
+XFi vddi 0 vqi vqi chopi chopbi ibfi pdi prei vopi voni navset_filter probe_i=1
+Cle vopi 0 50f
+Clf voni 0 50f
+
 .control
-* power up in a transient first, so the AC operating point starts from a settled state
-* At ss and -40 C a cold DC solve of this deck can fail, so the transient starts from zero (uic).
-* The supply current is taken from the same transient.
-tran 20n 60u uic
-let isupply = -i(vfa)*1e6
+* operating point, no transient start
+op
+let rsohm = -1
+let rsohm = (v(rs1)-v(rs2))/i(vrs2)
+set rstext = "$&rsohm"
 let icur = -1
-meas tran icur avg isupply from=50u to=60u
-set supplytext = "$&icur"
-echo "filter_ac: transient done"
-
-* sweep
-ac dec 20 1u 1g
-let zclosed = (v(vopb)+v(vonb))/2
-let zopen = (v(vopc)+v(vonc))/2
-let loopgain = zopen/zclosed - 1
-let loopmag = mag(loopgain)
-let loopphase = 180/pi*cph(loopgain)
-let gaindb = db((v(vopa)-v(vona))/(v(va)-v(vb)))
-let gmsig = real((i(vopd)-i(vond))/2/(v(va)-v(vb)))*1e6
-echo "filter_ac: ac sweep done"
-
-* measure, printing nothing for a failed measure
-let fcross = -1
-let phcross = -999
-let gdc = -999
-let gmv = -999
-meas ac fcross when loopmag=1 fall=1
-meas ac phcross find loopphase at=fcross
-meas ac gdc find gaindb at=1u
-meas ac gmv find gmsig at=10
-if fcross > 0
-  let pm = 180 + phcross
-  echo "cmfb_pm_deg = $&pm"
-  echo "cmfb_crossover_hz = $&fcross"
+let icur = -i(vsa)*1e6
+if icur > 0
+  echo "filter_current_ua = $&icur"
 end
-if gdc > -999
+let cmerr = -1e6
+let cmerr = ((v(vopa)+v(vona))/2 - 0.6*v(vdda))*1000
+if cmerr > -1e5
+  echo "output_cm_error_mv = $&cmerr"
+end
+echo "filter_ac: operating point done"
+
+* input noise at 100 kHz, near the chopper frequency
+* .noise sees the chopper held in one phase, so this is the density that chopping leaves flat at low
+* frequency (the thermal noise of the pair, the loads, Rd and the switches, with the loads' 1/f tail at
+* 100 kHz); the chopper's own residue and the bridge's kT/C are not in it.
+noise v(vopa,vona) vina lin 2 100k 110k
+setplot previous
+let nin = -1
+let nin = inoise_spectrum[0]*1e9
+if nin > 0
+  echo "input_noise_nv = $&nin"
+end
+echo "filter_ac: noise done"
+
+* DC gain
+ac lin 1 1e-6 1e-6
+let gdc = -1e30
+let gdc = db(mag((v(vopa)-v(vona))/(v(vaa)-v(vqa))))
+if gdc > -1e29
   echo "dc_gain_db = $&gdc"
 end
-if gmv > -999
-  echo "gm_us = $&gmv"
+echo "filter_ac: DC gain done"
+
+* Gm into a differential short
+ac lin 1 10 10
+let gml = -1
+let gmn = -1
+let gmh = -1
+let gml = real(i(vshl)/(v(val)-v(vql)))
+let gmn = real(i(vshn)/(v(van)-v(vqn)))
+let gmh = real(i(vshh)/(v(vah)-v(vqh)))
+if $rstext > 0
+  if gmn > 0
+    let gmus = gmn*1e6
+    let gmrs = gmn*$rstext
+    echo "gm_us = $&gmus"
+    echo "gm_rs = $&gmrs"
+  end
+  if gml > 0
+    let gmrslo = gml*$rstext
+    echo "gm_rs_lo = $&gmrslo"
+  end
+  if gmh > 0
+    let gmrshi = gmh*$rstext
+    echo "gm_rs_hi = $&gmrshi"
+  end
 end
-if $supplytext > 0
-  echo "filter_current_ua = $supplytext"
+echo "filter_ac: Gm done"
+
+* CMFB loop gain by Middlebrook's double injection
+ac dec 40 100 100meg
+let tv = -v(xfv.vlg)/v(xfv.vlgx)
+let ti = -i(v.xfi.vprobe)/(i(v.xfi.vprobe)+1)
+let loop = (tv*ti-1)/(tv+ti+2)
+let loopmag = mag(loop)
+let loopph = 180/pi*ph(loop)
+let fcross = -1
+let phcross = -999
+meas ac fcross when loopmag=1 fall=1
+meas ac phcross find loopph at=fcross
+if fcross > 0
+  if phcross > 0
+    let phcross = phcross - 360
+  end
+  if phcross > -360
+    let pm = 180 + phcross
+    echo "cmfb_pm_deg = $&pm"
+    echo "cmfb_crossover_hz = $&fcross"
+  end
 end
+echo "filter_ac: CMFB loop done"
 .endc
 .end

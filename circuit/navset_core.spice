@@ -4,8 +4,8 @@
 XBIAS VDDA VSS IBIAS PD IBF IBV navset_bias
 XBRIDGE VDDA VSS PH1 PH2 PD PRE VA VB navset_bridge
 XFILTER VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON navset_filter
-XVCO VDDA VDDD VSS VOP VON VB IBV PD FOSC navset_vco
-XCLK VDDD VSS FOSC PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
+XVCO VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD navset_vco
+XCLK VDDD VSS TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
 
 * wire loads between blocks
 XWPH1 PH1 VSS cparasitic c=10f $ clock generator to bridge switches
@@ -14,5 +14,8 @@ XWCH CHOP VSS cparasitic c=10f $ clock generator to filter chopper
 XWCHB CHOPB VSS cparasitic c=10f $ clock generator to filter chopper
 XWOP VOP VSS cparasitic c=5f $ filter to VCO
 XWON VON VSS cparasitic c=5f $ filter to VCO
-XWOSC FOSC VSS cparasitic c=5f $ VCO to clock generator
+XWTA TAPA VSS cparasitic c=2f $ VCO taps to clock generator
+XWTB TAPB VSS cparasitic c=2f $ VCO taps to clock generator
+XWTC TAPC VSS cparasitic c=2f $ VCO taps to clock generator
+XWTD TAPD VSS cparasitic c=2f $ VCO taps to clock generator
 .ends navset_core

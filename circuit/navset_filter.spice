@@ -1,42 +1,38 @@
 * NAVSET loop filter
-.subckt navset_filter VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON
+* probe_v and probe_i are the AC values of the CMFB stability probes, 0 in every loop run.
+.subckt navset_filter VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON probe_v=0 probe_i=0
 
 * local inverters
-XMpi1 pdn PD VDDA VDDA sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, off-state leak under 0.3 nA
-XMni1 pdn PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
-XMpi2 pren PRE VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static logic
-XMni2 pren PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
-XMpi3 chopn CHOP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two small PMOS gates
-XMni3 chopn CHOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
-XMpi4 chopbn CHOPB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two small PMOS gates
-XMni4 chopbn CHOPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
+XMipd pdn PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one clamp gate
+XMnpd pdn PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
+XMipre pren PRE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the preset gate
+XMnpre pren PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
+XMich chopn CHOP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives four PMOS switch gates
+XMnch chopn CHOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
+XMichb chopbn CHOPB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMich
+XMnchb chopbn CHOPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
 
 * input chopper
-XMs1n VA CHOP g1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ only charges the input gates, small for low injection
-XMs1p VA chopn g1 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ VA is near VDDA/2, so both halves of the gate are needed at ss and -40 C
-XMs2n VB CHOP g2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMs1n
-XMs2p VB chopn g2 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMs1p
-XMs3n VA CHOPB g2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMs1n
-XMs3p VA chopbn g2 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMs1p
-XMs4n VB CHOPB g1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMs1n
-XMs4p VB chopbn g1 VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMs1p
+XMs1n VA CHOP g1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ Ron noise about 37 nV/rtHz a side at ss and -40 C, net charge per edge about 0.5 fC
+XMs1p VA chopn g1 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ VA sits at VDDA/2, so both halves are needed at ss and -40 C
+XMs2n VB CHOP g2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
+XMs2p VB chopn g2 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
+XMs3n VA CHOPB g2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
+XMs3p VA chopbn g2 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
+XMs4n VB CHOPB g1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
+XMs4p VB chopbn g1 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
 Xw1 g1 VSS cparasitic c=2f
 Xw2 g2 VSS cparasitic c=2f
 
-* input pair and degeneration
-XM1 d1 g1 s1 VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 1 keeps VGS near 0.2 V at ff and 125 C for the cascode headroom
+* input pair, degeneration and tail
+* The pair runs in moderate inversion so that its source stays low enough for the cascode at ff and 125 C.
+XM1 d1 g1 s1 VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 1, VGS near 0.24 V at ff and 125 C
 XM2 d2 g2 s2 VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XM1
-Xrd1 s1 s2 VSS rhigh w=3u l=358u $ two units in parallel, Gm 3.3 uS at typical
-Xrd2 s1 s2 VSS rhigh w=3u l=358u $ second unit of the pair
-
-* tails
-* The tails are Widlar sources on the bias reference (4u/4u at 1 uA), so their current follows UT/Rt and the pair's gm follows 1/Rt.
-XMt1 s1 IBF t1 VSS sg13_lv_nmos w=32u l=4u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ eight times the bias reference
-XMt2 s2 IBF t2 VSS sg13_lv_nmos w=32u l=4u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ matches XMt1
-Xrt1a t1 t1m VSS rhigh w=3u l=358u $ two units in series set 0.45 uA at typical
-Xrt1b t1m VSS VSS rhigh w=3u l=358u $ second unit of Rt
-Xrt2a t2 t2m VSS rhigh w=3u l=358u $ matches Xrt1a
-Xrt2b t2m VSS VSS rhigh w=3u l=358u $ matches Xrt1b
+XRd1 s1 sm VSS rhigh w=3u l=65u $ half of Rd, 30 kohm; 2/gm is about 70 % of 1/Gm
+XRd2 sm s2 VSS rhigh w=3u l=65u $ other half; sm is the sources' common mode
+XMt sm nref tail VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same L and current density as the pair, so its Widlar law follows the pair's inversion
+XRt tail VSS VSS rhigh w=3u l=367.5u $ sets 2 x 0.51 uA at typical
+Xw9 sm VSS cparasitic c=2f
 
 * demodulator at the NMOS cascode sources
 XMd1 d1 CHOP c1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low Ron against the cascode source impedance
@@ -44,22 +40,28 @@ XMd2 d2 CHOP c2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMd3 d1 CHOPB c2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMd1
 XMd4 d2 CHOPB c1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMd1
 
-* cascodes
-XMc1 VON vcn1 c1 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ L 2u, gain comes from the booster
+* NMOS cascodes and boosters
+* Each booster is a self-cascoded pair of NMOS with both gates on the cascode source. Its source sits
+* on bs, a follower of sm, so that c settles about 4 nUT above the pair's source at every corner, and so
+* that a booster that cuts off takes no current from the pair (on the pair's own source it latched).
+XMc1 VON vcn1 c1 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 2, saturated at 0.18 V at ff and 125 C
 XMc2 VOP vcn2 c2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMc1
-XMpc1 VON vcp p1 VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, short drop for the output swing
-XMpc2 VOP vcp p2 VDDA sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMpc1
-
-* NMOS cascode boosters
-* An lv NMOS gives gm*ro of only 20 to 40 here, so each NMOS cascode is regulated.
-* The booster sits on the pair's source, so c1 settles one booster VGS above s1 and follows the input common mode.
-XMg1 vcn1 c1 s1 VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a quarter of the pair's current density, leaves 0.1 to 0.26 V on the pair
-XMg2 vcn2 c2 s2 VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMg1
-XMq1 vcn1 vcp hq VDDA sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of XMpb, 0.05 uA
-XMq2 vcn2 vcp hq VDDA sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMq1
-XMhq hq PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header
+XMg1 gx1 c1 bs VSS sg13_lv_nmos w=0.8u l=12u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ lower booster device, its density sets the pair's VDS against XMh
+XMg2 gx2 c2 bs VSS sg13_lv_nmos w=0.8u l=12u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ matches XMg1
+XMgc1 vcn1 c1 gx1 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ upper booster device, booster gain of several hundred
+XMgc2 vcn2 c2 gx2 VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMgc1
+XMh VDDA sm bs VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ follower, low density so bs sits a small VGS below sm
+XMbs bs nref VSS VSS sg13_lv_nmos w=1.2u l=75u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ four times XMnr, carries both boosters and the follower
+XMq1 vcn1 pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of XMpa, booster load
+XMq2 vcn2 pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMq1
 Xw7 vcn1 VSS cparasitic c=1f
 Xw8 vcn2 VSS cparasitic c=1f
+
+* PMOS cascodes
+* Each cascode sits in its own n-well tied to its source. With the well on VDDA the drain junction
+* leaked about 0.1 nS/um into the output at 125 C and held the gain at ff_hot near 70 dB.
+XMpc1 VON vcp p1 p1 sg13_lv_pmos w=48u l=3u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ weak inversion, and long for its gm/gds near the edge of saturation at ss and 125 C
+XMpc2 VOP vcp p2 p2 sg13_lv_pmos w=48u l=3u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ matches XMpc1
 
 * demodulator at the PMOS cascode sources
 XMe1 a chopn p1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low Ron against the cascode source impedance
@@ -68,81 +70,108 @@ XMe3 a chopbn p2 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMe4 b chopbn p1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMe1
 
 * loads
-XMla a vlg VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ four times the CMFB diode
-XMlb b vlg VDDA VDDA sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches XMla
+XMla a vlgx sa VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ W/L 4, near weak inversion, so its saturation voltage is low at 125 C
+XMlb b vlgx sb VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ matches XMla
+XRla VDDA sa VSS rhigh w=2u l=80u $ 56 kohm, 30 mV at typical; gm*R near 0.6 takes about half of the loads' noise power
+XRlb VDDA sb VSS rhigh w=2u l=80u $ matches XRla
 
-* output capacitor, 44 pF differential
-* Co is sized to the measured Gm of 3.3 uS, so that Gm/Co keeps the loop gain at 2*pi*f/140.
-XCo1 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCo2 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCo3 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCo4 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCo5 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCo6 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCo7 VOP VON cap_cmim w=64.8u l=64.8u $ 6.3 pF block of Co
-XCm1 VOP VSS cap_cmim w=36.5u l=36.5u $ 2 pF sets the common-mode pole for the CMFB margin
-XCm2 VON VSS cap_cmim w=36.5u l=36.5u $ matches XCm1
-Xw3 VOP VSS cparasitic c=5f
-Xw4 VON VSS cparasitic c=5f
+* CMFB stability probes
+* Both are probes for the CMFB loop only: a plain short and an open in layout, AC 0 by default.
+Vprobe vlg vlgx dc 0 ac {probe_v}
+Iprobe VSS vlgx dc 0 ac {probe_i}
+
+* bias chain
+* XMa is a Widlar output on the pin reference. Its current is copied into XMnr, on which the tail is a
+* second Widlar stage, so the tail current follows UT/R and hardly follows IBIAS.
+XMa pref IBF ra VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same size as the pin reference
+XRa ra VSS VSS rhigh w=0.5u l=900u $ 40 nA at typical
+XMpa pref pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 1/67, mirror input for XMpb, XMq1, XMq2 and XMsp
+XMpb nref pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMpa
+XMnr nref nref VSS VSS sg13_lv_nmos w=0.3u l=75u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 20 times the pair's density; its strong inversion at ff lifts the tail current where the pair's gm/I falls
+Xw10 nref VSS cparasitic c=2f
+
+* cascode gate
+* vcp sits a fixed-current drop below the load gates, so the loads keep 20 to 65 mV above their saturation
+* voltage at every corner and temperature and the cascodes get the rest of the headroom. XMsp feeds
+* vlgx the same current that XMsn draws, so the CMFB mirror input carries none of it.
+XMsp vlgx pref VDDA VDDA sg13_lv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of XMpa, 20 nA at typical
+XRsh vlgx vcp VSS rhigh w=0.5u l=3200u $ 10 Mohm, 0.22 V at typical; the current is the first Widlar stage's, so the drop rises with temperature and hardly follows the resistor corner
+XMsn vcp nref VSS VSS sg13_lv_nmos w=0.3u l=150u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of XMnr, the same 20 nA as XMsp
 
 * common-mode reference
-XMhd dtop PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header, drop under 1 mV at 0.1 uA
-Xrv5 dtop rv4 VSS rhigh w=0.5u l=800u $ narrow segment, 2.4 Mohm
-Xrv4 rv4 vref VSS rhigh w=0.5u l=800u $ equal segment
-Xrv3 vref rv2 VSS rhigh w=0.5u l=800u $ equal segment
-Xrv2 rv2 rv1 VSS rhigh w=0.5u l=800u $ equal segment
-Xrv1 rv1 VSS VSS rhigh w=0.5u l=800u $ equal segment
+XMhd dtop PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header for the divider and the sense branch, drop under 2 mV
+XRv1 dtop vref VSS rhigh w=0.5u l=3200u $ two fifths of the divider
+XRv2 vref VSS VSS rhigh w=0.5u l=4800u $ three fifths, vref = 0.6 VDDA at 50 nA
 Xw5 vref VSS cparasitic c=5f
 
 * CMFB amplifier
-XMa1 x VOP ta VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching, weak inversion
-XMa2 y vref ta VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMa1
-XMb1 x VON tb VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMa1
-XMb2 y vref tb VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMa1
-* Bias the CMFB tails as quarter-scale copies of the main tails, so the loads stay balanced while the tail current moves with UT/Rt.
-XMta ta IBF tca VSS sg13_lv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ W set in simulation to balance the CMFB pairs at a quarter of the tail current
-XMtb tb IBF tcb VSS sg13_lv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ matches XMta
-Xrta tca VSS VSS rhigh w=0.5u l=412u $ four times Rt, narrow because only its ratio to Rt matters
-Xrtb tcb VSS VSS rhigh w=0.5u l=412u $ matches Xrta
-XMhx x PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header, cuts the sense branch in power-down
-XMsy y PD vlg VDDA sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series switch, cuts the reference branch in power-down
-XMdl q vlg VDDA VDDA sg13_lv_pmos w=1.8u l=2u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ load mirror input, W trimmed to a quarter of a load's current
-XMrc vlg vcp q VDDA sg13_lv_pmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u $ cascode replica, gives the mirror input the loads' drain voltage
+XMca dtop VOP tc VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion, high gm for a small common-mode error
+XMcb dtop VON tc VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMca
+XMcr vlg vref tc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice XMca
+* The CMFB tail is a Widlar copy of the pair's tail with its own resistor. Sharing the tail's resistor
+* coupled the output common mode into the pair current and flipped the sign of the CMFB loop at DC.
+XMct tc nref tct VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ density of XMt, about 60 nA
+XRct tct VSS VSS rhigh w=0.5u l=916u $ same drop as XRt
+
+* CMFB load mirror input
+XRdl VDDA sdl VSS rhigh w=0.5u l=355u $ 20 x XRla at the mirror ratio, the same drop as the loads
+XMdl vlg vlg sdl VDDA sg13_lv_pmos w=3.35u l=16u as=1.139p ad=1.139p ps=7.38u pd=7.38u $ load mirror input, 1/20 of the load current; long and wide so that its ratio to the loads holds within 5 %
 Xw6 vlg VSS cparasitic c=3f
 
-* PMOS cascode bias
-XMnb vcp IBF tb0 VSS sg13_lv_nmos w=3.6u l=4u as=1.224p ad=1.224p ps=7.88u pd=7.88u $ Widlar like the tails, 0.05 uA, so the cascode and booster biases follow the tail current
-Xrnb tb0 VSS VSS rhigh w=0.5u l=906u $ 8.8 times Rt
-XMhb hb PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header
-XMpb vcp vcp hb VDDA sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ low W/L, VSG exceeds the cascode's by the load's drop
+* CMFB feedforward
+* The load gates put a low pole on vlg. These capacitors carry the output common mode straight to vlg
+* above that pole (26 deg of margin without them); differential signals cancel on vlg.
+XCf1 VOP vlg cap_cmim w=18.3u l=18.3u $ 0.5 pF, 73 deg or more at every corner
+XCf2 VON vlg cap_cmim w=18.3u l=18.3u $ matches XCf1
 
 * preset switch
-XMpn VOP PRE VON VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts the outputs during PRE
-XMpp VOP pren VON VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ PMOS half, outputs near 0.6*VDDA
+XMpp VOP pren VON VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 64 kohm at ss and -40 C; narrow, because its junctions leak into the outputs at 125 C
 
-* power-down clamps
-XMk1 VA PD g1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the gates with the chopper parked open
-XMk2 VB PD g2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMk1
-XMk3 d1 PD c1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ joins the demodulator sides
-XMk4 d2 PD c2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk3
-XMk5 s1 PD d1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ joins source and drain of the pair
-XMk6 s2 PD d2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk5
-XMk7 a PD p1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ joins the PMOS demodulator sides
-XMk8 b PD p2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk7
-XMk9 d1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ pull-down, its leak is chopped
-XMk10 d2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk9
-XMk11 a PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ pull-down, its leak is chopped
-XMk12 b PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk11
-XMk13 VOP PD o1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ stacked pull-down, the stack cuts the leak after the demodulator
-XMk14 o1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ lower half of the stack
-XMk15 VON PD o2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk13
-XMk16 o2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk14
-XMk17 vlg pdn VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns the loads off
-XMk18 vcp PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the cascode gate
-XMk19 ta PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the CMFB tail
-XMk20 tb PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk19
-XMk21 x PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the sense branch
-XMk22 y PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds the reference branch
-XMk23 vcn1 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ turns the cascode off
-XMk24 vcn2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XMk23
+* power-down clamp
+XMkc pref pdn VDDA VDDA sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns every PMOS source off; IBF low turns the NMOS side off
+
+* output capacitors
+* Ceff = Co + (Cm + Cf)/2 = 16*Gm*Rs*C*(VDDA/4)*Kv for K = f/16. At typical, Gm*Rs = 5.36 and Kv = 1.3 /V
+* give 33.4 pF, so Co is 32 units, each output has 3 units to ground and XCf1/XCf2 add 0.25 pF (Ceff
+* 33.75 pF). The units are the bridge's C, so Ceff/C is a unit count; resize Co by units when Kv is measured.
+XCo1 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo2 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo3 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo4 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo5 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo6 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo7 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo8 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo9 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo10 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo11 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo12 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo13 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo14 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo15 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo16 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo17 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo18 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo19 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo20 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo21 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo22 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo23 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo24 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo25 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo26 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo27 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo28 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo29 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo30 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo31 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCo32 VOP VON cap_cmim w=25.8u l=25.8u $ 1 pF unit
+XCm1 VOP VSS cap_cmim w=25.8u l=25.8u $ common-mode unit; three a side put the CMFB crossover between 0.1 and 0.3 MHz
+XCm2 VOP VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
+XCm3 VOP VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
+XCm4 VON VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
+XCm5 VON VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
+XCm6 VON VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
+Xw3 VOP VSS cparasitic c=5f
+Xw4 VON VSS cparasitic c=5f
 .ends navset_filter

@@ -1,5 +1,5 @@
 * NAVSET ring VCO
-.subckt navset_vco VDDA VDDD VSS VOP VON VB IBV PD FOSC
+.subckt navset_vco VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD
 
 * power-down inverse
 XMPDP PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static logic, long for low leakage
@@ -21,10 +21,7 @@ XML2 OUT DM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCOUT OUT VDDA cap_cmim w=8u l=8u $ 0.1 pF, dominant pole of the Rv loop
 XMPASS X OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries the centre current with 0.4 V across at ss, 1.08 V
 XMOFF OUT PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns the pass device off in power-down
-XRV1 X RV1 VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
-XRV2 RV1 RV2 VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
-XRV3 RV2 RV3 VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
-XRV4 RV3 VSS VSS rhigh w=3u l=358u $ Rv unit, Rv = 4 units tracks Rs
+XRV X VSS VSS rhigh w=3u l=1432u $ four 358 um units in series, Rv = Rs/2 tracks the bridge
 
 * centre copy and fixed share
 XMCOPY NC OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to the pass device
@@ -36,9 +33,7 @@ XMT2 S2 NC VSS VSS sg13_lv_nmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88
 * steering pair
 XMD1 PSUM VOP S1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for gm, so Rd sets most of the steering gain
 XMD2 VDDA VON S2 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMD1
-XRD1 S1 RD1 VSS rhigh w=3u l=358u $ Rd unit, three units give Kv near 1.5 /V
-XRD2 RD1 RD2 VSS rhigh w=3u l=358u $ Rd unit, three units give Kv near 1.5 /V
-XRD3 RD2 S2 VSS rhigh w=3u l=358u $ Rd unit, three units give Kv near 1.5 /V
+XRD S1 S2 VSS rhigh w=3u l=1074u $ three 358 um units in series, Kv near 1.3 /V
 
 * ring bias lines
 XMSUM PSUM PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ring current reference
@@ -52,60 +47,65 @@ XMSP0 P0 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMP0 R1 R0 P0 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN0 R1 R0 N0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN0 N0 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC0 R1 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC0 R1 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL0 R1 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP1 P1 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP1 R2 R1 P1 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN1 R2 R1 N1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN1 N1 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC1 R2 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC1 R2 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL1 R2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP2 P2 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP2 R3 R2 P2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN2 R3 R2 N2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN2 N2 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC2 R3 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC2 R3 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL2 R3 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP3 P3 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP3 R4 R3 P3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN3 R4 R3 N3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN3 N3 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC3 R4 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC3 R4 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL3 R4 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP4 P4 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP4 R5 R4 P4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN4 R5 R4 N4 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN4 N4 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC4 R5 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC4 R5 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL4 R5 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP5 P5 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP5 R6 R5 P5 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN5 R6 R5 N5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN5 N5 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC5 R6 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC5 R6 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL5 R6 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP6 P6 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP6 R7 R6 P6 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN6 R7 R6 N6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN6 N6 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC6 R7 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC6 R7 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL6 R7 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP7 P7 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP7 R8 R7 P7 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN7 R8 R7 N7 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN7 N7 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC7 R8 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC7 R8 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL7 R8 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP8 P8 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP8 R0 R8 P8 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN8 R0 R8 N8 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN8 N8 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC8 R0 VSS cap_cmim w=5.75u l=5.75u $ stage load, sets the period with Rv
+XC8 R0 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
 XMCL8 R0 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 
-* level restorer
-XMO1P O1 R0 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ first restorer stage
-XMO1N O1 R0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ first restorer stage
-XMO2P FOSC O1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the divider clock pin
-XMO2N FOSC O1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the divider clock pin
+* tap restorers
+* Each tap rises when its ring node falls, so the four rising edges sit at 0, 3T/9, 4T/9 and 8T/9 whatever the stage asymmetry.
+XMTAPAP TAPA R0 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate, under 1 % of the stage load
+XMTAPAN TAPA R0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small gate, under 1 % of the stage load
+XMTAPBP TAPB R6 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate, under 1 % of the stage load
+XMTAPBN TAPB R6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small gate, under 1 % of the stage load
+XMTAPCP TAPC R8 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate, under 1 % of the stage load
+XMTAPCN TAPC R8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small gate, under 1 % of the stage load
+XMTAPDP TAPD R7 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate, under 1 % of the stage load
+XMTAPDN TAPD R7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small gate, under 1 % of the stage load
 .ends navset_vco

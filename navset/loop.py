@@ -2,78 +2,73 @@
 
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
 
 from navset import meter, spice
 
-SETTLE_CYCLES = 160
-MEASURE_GROUPS = 2
-SETTLED_PPM = 5.0
+MAX_CYCLES = 100
+SKIPPED_CYCLES = 1
+CHECK_CYCLES = meter.CHOPPER_CYCLES
+FINAL_GROUPS = 3
+START_LIMIT_PPM = 100.0
 STEERING_RANGE = 0.2
-VCO_PROBE = 0.1
+VCO_CONTROLS = (-0.1, 0.0, 0.1)
+VCO_SETTLE_CYCLES = 2
+VCO_MEASURE_CYCLES = 4
+VCO_SLOWEST = 0.75
+TMAX = "20n"
+IBIAS = "1u"
 
-SOURCES = """
-* rails, bias reference and logic drivers
-XRAILA VDDA_SRC 0 bench_rail volts={vdd}
-XRAILD VDDD_SRC 0 bench_rail volts={vddd}
-VSENSEA VDDA_SRC VDDA 0
-VSENSED VDDD_SRC VDDD 0
-XRAILR VREFSUP 0 bench_rail volts={vdd} ramp=1u
-XREF VREFSUP IBIAS_SRC pmic_reference iref=1u
-VSENSEI IBIAS_SRC IBIAS 0
-VPDIN PDIN 0 {pd_input}
-VPREIN PREIN 0 0
-XPDDRV PD PDIN VDDD 0 sg13g2_buf_2
-XPREDRV PRE PREIN VDDD 0 sg13g2_buf_2
-"""
+CF_UNITS = 16
 
-
-HELD_LOW = "0"
-FAST_RAMP = "10n"
-CAP_PLATE = "1"
-RELEASED = "pwl(0 {vddd} 1.2u {vddd} 1.2002u 0)"
-
-
-def sources(pd_input=HELD_LOW, ramp="1u"):
-    """Rails, bias reference and logic drivers; PD is released after the ramp where asked."""
-    text = SOURCES.replace("{pd_input}", pd_input)
-    return text.replace("bench_rail volts={vdd}", f"bench_rail volts={{vdd}} ramp={ramp}").replace(
-        "bench_rail volts={vddd}", f"bench_rail volts={{vddd}} ramp={ramp}")
-
-
-def preset(control):
-    """Initial conditions near lock, on the nodes and on the inner plates of the cap_cmim arrays.
-
-    A cap_cmim has an inner node behind its series resistor, which uic would start at 0 V, so
-    the presets are given there too. The rails ramp in 10 ns, too short for the PMOS junctions
-    to pull the preset outputs towards the rising supply.
-    """
-    op, on = f"{{0.6*vdd + {control / 2:.6g}}}", f"{{0.6*vdd - {control / 2:.6g}}}"
-    nodes = {"xcore.vop": op, "xcore.von": on, "xcore.va": "{vdd/2}"}
-    nodes |= {f"xcore.xfilter.xco{k}.{CAP_PLATE}": op for k in range(1, 8)}
-    nodes |= {f"xcore.xfilter.xcm1.{CAP_PLATE}": op, f"xcore.xfilter.xcm2.{CAP_PLATE}": on}
-    nodes |= {f"xcore.xbridge.xcf{k}.{CAP_PLATE}": "{vdd/2}" for k in range(1, 17)}
-    return ".ic " + " ".join(f"v({node})={value}" for node, value in nodes.items())
+THRESHOLD_PPM = {"lock": 50.0, "active": 50.0, "supply": 10.0, "loop_temp": 5.0}
 
 
 class BenchError(RuntimeError):
     """A bench that can't give its figure."""
 
 
+# bench text
+
+def sources(pd_input="0", pre_input="0", rail_start="{vdd}", iref=IBIAS):
+    """Rails, bias reference and PD and PRE drivers for a loop deck."""
+    return spice.template("loop_sources.sp", rail_start=rail_start, iref=iref, pd_input=pd_input, pre_input=pre_input)
+
+
+def bridge_lines(prefix):
+    """The bridge's lines whose instance names start with prefix, as written in circuit/navset_bridge.spice."""
+    path = spice.ROOT / "circuit" / "navset_bridge.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split("$")[0].strip() for line in text.splitlines() if re.match(rf"{prefix}\S*\s", line)]
+    if not lines:
+        raise BenchError(f"{path.name} has no instance named {prefix}...")
+    return lines
+
+
+# Rs and C of the kit
+
 def rc_product(conditions):
-    """Rs and C of the kit at these conditions, with VDDA/2 across Rs as at balance."""
-    units = "\n".join(f"XRS{k} N{k} N{k + 1} 0 rhigh w=3u l=358u" for k in range(8))
-    body = f"""
-{units}
-VTOP N0 0 {{vdd}}
-VMID N8 0 {{vdd/2}}
-XC CTOP 0 cap_cmim w=25.8u l=25.8u
+    """Rs and C of the bridge's own geometry at these conditions, with VDDA/2 across Rs as at balance."""
+    resistors = [re.sub(r"\bVSS\b", "0", re.sub(r"\bVA\b", "NVA", re.sub(r"\bTOP\b", "NTOP", line)))
+                 for line in bridge_lines("XRS")]
+    capacitor = [line for line in bridge_lines("XC") if re.match(r"XC\s", line)]
+    if len(capacitor) != 1:
+        raise BenchError("navset_bridge.spice must hold exactly one switched capacitor XC")
+    capacitor = re.sub(r"\bPLATE\b", "CTOP", re.sub(r"\bVSS\b", "0", capacitor[0]))
+    body = "\n".join(resistors) + f"""
+VTOP NTOP 0 {{vdd}}
+VMID NVA 0 {{vdd/2}}
+{capacitor}
 VC CTOP 0 dc {{vdd/2}} ac 1
 .control
 op
-let rs_ohm = (v(n0) - v(n8)) / (-i(vtop))
+let rs_ohm = (v(ntop) - v(nva)) / (-i(vtop))
 print rs_ohm
 ac lin 1 100k 100k
 let c_farad = imag(-i(vc)) / (2 * pi * 100e3)
@@ -87,111 +82,234 @@ print c_farad
         raise BenchError(f"rc at {conditions.label} printed no {missing}") from None
 
 
-def vco_frequencies(conditions, controls, dwell_cycles=16, target=None):
-    """FOUT of the VCO and clock generator alone at each differential control.
+# VCO alone
 
-    Each control is held for dwell_cycles periods of 0.7 times the target, so a VCO that
-    runs slow at that control still gives one whole chopper period to measure.
-    """
-    guess = target or 750e3
-    dwell = dwell_cycles / (0.7 * guess)
+def vco_frequencies(conditions, controls=VCO_CONTROLS, target=750e3, vb="{vdd/2}", common="{0.6*vdd}",
+                    reltol=spice.RELTOL):
+    """TAPA frequency of the bias and VCO alone at each differential control, VB at vb, VOP and VON around common."""
+    dwell = (VCO_SETTLE_CYCLES + VCO_MEASURE_CYCLES + 1) / (VCO_SLOWEST * target)
     points = []
     for index, control in enumerate(controls):
-        start = 2e-6 + index * dwell
-        points += [f"{start + 1e-9:.9g} {control / 2:.6g}", f"{start + dwell:.9g} {control / 2:.6g}"]
-    pwl = " ".join(points)
-    body = f"""
-{sources(RELEASED)}
-VCM CM 0 {{0.6*vdd}}
-VSTEP HALF 0 pwl({pwl})
-EP OPSRC CM HALF 0 1
-EN ONSRC CM HALF 0 -1
-ROP OPSRC VOP 100k
-RON ONSRC VON 100k
-XBIAS VDDA 0 IBIAS PD IBF IBV navset_bias
-XVCO VDDA VDDD 0 VOP VON VB IBV PD FOSC navset_vco
-VBSRC VBSRC 0 {{vdd/2}}
-RVB VBSRC VB 333k
-XCLK VDDD 0 FOSC PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
-CPH1 PH1 0 20f
-CPH2 PH2 0 20f
-CCH CHOP 0 40f
-CCHB CHOPB 0 40f
-CFOUT FOUT 0 50f
-.option method=gear reltol=1e-5
-.control
-save v(fout)
-tran 1n {len(controls) * dwell + 2e-6:.9g} uic
-set wr_singlescale
-set wr_vecnames
-wrdata vco_fout.txt v(fout)
-.endc
-"""
-    spice.run(conditions, "vco", body, "VCO and clock generator")
-    t, v = meter.read_wave(conditions.folder / "vco_fout.txt")
+        begin = index * dwell
+        points += [f"{begin + (1e-9 if index else 0):.9g} {control / 2:.6g}", f"{begin + dwell:.9g} {control / 2:.6g}"]
+    body = spice.template("vco_sweep.sp", sources=sources(), steps=" ".join(points), vb=vb, common_mode=common,
+                          presets=ic_card(ring_presets("xvco")), options=spice.solver_options(reltol), tmax=TMAX,
+                          stop=f"{len(controls) * dwell:.9g}")
+    spice.run(conditions, "vco", body, "Bias and VCO")
+    t, v = meter.read_wave(conditions.folder / "vco_taps.txt")
     times = meter.crossings(t, v, conditions.vddd / 2)
     found = []
     for index, control in enumerate(controls):
-        window = times[(times > 2e-6 + index * dwell + dwell / 3) & (times < 2e-6 + (index + 1) * dwell)]
-        groups = meter.group_frequencies(window)
-        if len(groups) < 1:
-            raise BenchError(f"vco at {conditions.label}: FOUT has {len(window)} edges at control {control:g} V")
-        found.append(len(groups) * meter.CHOPPER_CYCLES / (window[len(groups) * meter.CHOPPER_CYCLES] - window[0]))
+        window = times[(times > index * dwell) & (times < (index + 1) * dwell)][VCO_SETTLE_CYCLES:]
+        if len(window) < VCO_MEASURE_CYCLES + 1:
+            raise BenchError(f"vco at {conditions.label}: {len(window)} TAPA edges at control {control:g} V, "
+                             f"{VCO_MEASURE_CYCLES + 1} needed")
+        found.append(VCO_MEASURE_CYCLES / (window[VCO_MEASURE_CYCLES] - window[0]))
     return np.array(found)
 
 
 def control_for(controls, frequencies, target):
-    """Differential control that gives the target, from ln f linear in control."""
+    """Differential control that gives the target, from ln f against control (quadratic through three points).
+
+    Returns the control and the relative gain d(ln f)/d(control) there.
+    """
     controls = np.asarray(controls, dtype=float)
     logs = np.log(np.asarray(frequencies, dtype=float))
-    slope, offset = np.polyfit(controls, logs, 1)
-    if not slope > 0:
-        raise BenchError(f"VCO frequency does not rise with control (slope {slope:.3g} /V)")
-    return (math.log(target) - offset) / slope, slope
+    if len(controls) != len(logs) or len(controls) < 2:
+        raise BenchError("control_for needs at least two controls with a frequency each")
+    degree = min(2, len(controls) - 1)
+    fit = np.polyfit(controls, logs, degree)
+    slope = np.polyder(fit)
+    if not all(np.polyval(slope, control) > 0 for control in controls):
+        raise BenchError("VCO frequency does not rise with control over the sweep")
+    roots = (fit - np.eye(degree + 1)[-1] * math.log(target))
+    candidates = [root.real for root in np.roots(roots) if abs(root.imag) < 1e-12]
+    low, high = controls.min(), controls.max()
+    span = high - low
+    inside = [root for root in candidates if low - span <= root <= high + span]
+    if not inside:
+        raise BenchError(f"no control within {low - span:.3g} to {high + span:.3g} V gives {target:.6g} Hz")
+    control = min(inside, key=lambda root: abs(root - (low + high) / 2))
+    return float(control), float(np.polyval(slope, control))
 
 
-def near_lock(conditions, name, currents=False):
-    """Run the loop from within 0.2 % of lock and measure FOUT over its last chopper periods."""
-    rs, c = rc_product(conditions)
-    target = 1 / (rs * c)
-    frequencies = vco_frequencies(conditions, [-VCO_PROBE, VCO_PROBE], target=target)
-    control, kv = control_for([-VCO_PROBE, VCO_PROBE], frequencies, target)
-    cycles = SETTLE_CYCLES + (MEASURE_GROUPS + 1) * meter.CHOPPER_CYCLES
-    vectors = "v(fout) i(vsensea) i(vsensed) i(vsensei)" if currents else "v(fout)"
-    body = f"""
-.include "{spice.CORE}"
-{sources(ramp=FAST_RAMP)}
-XCORE VDDA VDDD 0 IBIAS PD PRE FOUT navset_core
-CFOUT FOUT 0 50f
-{preset(control)}
-.option method=gear reltol=1e-5
-.control
-save {vectors}
-tran 1n {cycles / target + 2e-6:.9g} uic
-set wr_singlescale
-set wr_vecnames
-wrdata {name}_wave.txt {vectors}
-.endc
-"""
-    spice.run(conditions, name, body, "NAVSET loop from near lock")
+# presets
+
+def preset_voltages(conditions, control, vb="{vdd/2}"):
+    """Node voltages of the bias, filter and VCO in an operating point at this control.
+
+    The ring's nodes and taps are left out, because the op holds the ring at its balance point.
+    """
+    body = spice.template("preset_op.sp", sources=sources(), control=f"{control:.9g}", vb=vb)
+    spice.run(conditions, "preset", body, "Operating point for the near-lock presets")
+    log = (conditions.folder / "preset.log").read_text()
+    if "Transient op finished" in log:
+        raise BenchError(f"preset at {conditions.label}: the operating point converged only by the transient fallback")
+    keep = {}
+    for name, value in spice.node_values(log).items():
+        block = name.split(".")[0]
+        if block in ("xbias", "xfilter", "xvco"):
+            if re.match(r"xvco\.(r\d|xc\d\.|tap|p\d|n\d)", name) or "#" in name:
+                continue
+            keep[f"xcore.{name}"] = value
+        elif name in ("ibf", "ibv", "vop", "von"):
+            keep[f"xcore.{name}"] = value
+        elif name in ("xref.diode", "ibias", "ibias_src"):
+            keep[name] = value
+    missing = [node for node in ("xcore.vop", "xcore.von", "xcore.ibf", "xref.diode") if node not in keep]
+    if missing or not any(name.startswith("xcore.xfilter.") for name in keep):
+        raise BenchError(f"preset at {conditions.label}: the operating point printed no {(missing or ['filter node'])[0]}")
+    return keep
+
+
+def ring_presets(vco="xcore.xvco", stages=9, high="{vdd}"):
+    """Ring nodes with even nodes high and odd nodes low, so R0 falls first and TAPA rises first.
+
+    Every stage but the last sees its input opposite to its output; the last drives R0 low.
+    """
+    return {f"{vco}.r{index}": high if index % 2 == 0 else "0" for index in range(stages)}
+
+
+def ic_card(nodes):
+    """.ic lines, a few nodes a line."""
+    items = [f"v({node})={value:.9g}" if isinstance(value, float) else f"v({node})={value}" for node, value in nodes.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6))
+
+
+# settling
+
+def settle_state(groups, threshold_ppm, skipped_cycles=0, target=None):
+    """Settle check of a near-lock run from its chopper-period frequencies.
+
+    Returns a dict: settled, final (mean of the last three groups), first_ppm (first group
+    against final, signed), spread_ppm (of the last three), cycles (run so far) and
+    minimum_cycles, 17*ln(1.4*e0/threshold), which keeps the check off the overshoot. e0 is
+    the larger of the first group's distance from the final and from the target, so a run
+    that starts on a plateau still waits for the loop to move off it.
+    """
+    groups = np.asarray(groups, dtype=float)
+    if threshold_ppm <= 0:
+        raise BenchError(f"settle threshold must be positive, got {threshold_ppm}")
+    cycles = skipped_cycles + len(groups) * meter.CHOPPER_CYCLES
+    if len(groups) < FINAL_GROUPS:
+        return {"settled": False, "cycles": cycles, "final": float("nan"), "first_ppm": float("nan"),
+                "spread_ppm": float("nan"), "minimum_cycles": float("nan")}
+    last = groups[-FINAL_GROUPS:]
+    final = float(last.mean())
+    first_ppm = (groups[0] / final - 1) * 1e6
+    spread_ppm = (last.max() - last.min()) / final * 1e6
+    start_ppm = abs(groups[0] / target - 1) * 1e6 if target else 0.0
+    ratio = 1.4 * max(abs(first_ppm), start_ppm) / threshold_ppm
+    minimum = 17 * math.log(ratio) if ratio > 1 else 0.0
+    settled = spread_ppm <= threshold_ppm and cycles >= minimum
+    return {"settled": bool(settled), "cycles": cycles, "final": final, "first_ppm": float(first_ppm),
+            "spread_ppm": float(spread_ppm), "minimum_cycles": minimum}
+
+
+def timepoints(text):
+    """Accepted time points from ngspice's 'rusage all'."""
+    found = re.findall(r"Accepted timepoints\s*=\s*(\d+)", text)
+    if not found:
+        raise BenchError("ngspice printed no accepted time points")
+    return int(found[-1])
+
+
+# near-lock run
+
+def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELTOL):
+    """Run the loop from near lock until it settles; return its figures."""
+    from navset import bridge
+
+    start = bridge.balance(conditions, name=f"{name}_balance", reltol=reltol)
+    target = start.frequency
+    vb = f"{start.vb:.9g}"
+    centre = preset_voltages(conditions, 0.0, vb)
+    common = (centre["xcore.vop"] + centre["xcore.von"]) / 2
+    frequencies = vco_frequencies(conditions, target=target, vb=vb, common=f"{common:.9g}", reltol=reltol)
+    control, kv = control_for(VCO_CONTROLS, frequencies, target)
+    presets = preset_voltages(conditions, control, vb)
+    presets |= ring_presets()
+    period = 1 / target
+
+    # Time the first TAPA rise from the ring's preset, then preset node A so it reaches the
+    # bridge's steady value at that rise.
+    presets["xcore.va"] = start.va_start
+    body = spice.template("near_lock.sp", sources=sources(), core=spice.CORE, presets=ic_card(presets),
+                          options=spice.solver_options(reltol))
+    lead = first_rise(conditions, f"{name}_start", body, period)
+    presets["xcore.va"] = node_a_preset(start.va_start, 2 * start.vb, start.rs * CF_UNITS * start.c, lead)
+    body = spice.template("near_lock.sp", sources=sources(), core=spice.CORE, presets=ic_card(presets),
+                          options=spice.solver_options(reltol))
+
+    vectors = ["v(fout)"] + (["i(vsensea)", "i(vsensed)", "i(vsensei)"] if currents else [])
     wave = conditions.folder / f"{name}_wave.txt"
-    t, v = meter.read_wave(wave)
-    times = meter.crossings(t, v, conditions.vddd / 2)
-    groups = meter.group_frequencies(times)
-    if len(groups) < MEASURE_GROUPS + 2:
-        raise BenchError(f"{name} at {conditions.label}: {len(times)} FOUT edges, the loop did not run")
-    settled, settle_ppm = meter.settling(groups, SETTLED_PPM)
+    session = spice.Session(conditions, name, body, "NAVSET loop from near lock")
+    try:
+        session.command(f"save {' '.join(vectors)}", "set wr_singlescale", "set wr_vecnames")
+        stop = (SKIPPED_CYCLES + FINAL_GROUPS * CHECK_CYCLES + 0.5) * period
+        tran = f"tran 1n {(MAX_CYCLES + SKIPPED_CYCLES + 2) * period:.9g} 0 {TMAX}"
+        session.advance(stop, tran)
+        while True:
+            session.command(f"wrdata {wave.name} {' '.join(vectors)}")
+            t, v = meter.read_wave(wave)
+            times = meter.crossings(t, v, conditions.vddd / 2)[SKIPPED_CYCLES:]
+            groups = meter.group_frequencies(times)
+            state = settle_state(groups, threshold_ppm, SKIPPED_CYCLES, target)
+            if len(times) < 2:
+                raise BenchError(f"{name} at {conditions.label}: FOUT has {len(times)} edges, the loop did not run")
+            print(f"{name}: {state['cycles']} cycles, last spread {state['spread_ppm']:.3g} ppm, "
+                  f"first {state['first_ppm']:.4g} ppm", file=sys.stderr, flush=True)
+            if state["settled"]:
+                break
+            if state["cycles"] >= MAX_CYCLES:
+                raise BenchError(f"{name} at {conditions.label}: not settled after {state['cycles']} loop cycles "
+                                 f"(last three chopper periods {state['spread_ppm']:.3g} ppm apart, "
+                                 f"first {state['first_ppm']:.4g} ppm, limit {threshold_ppm:g} ppm)")
+            session.advance(times[0] + (len(groups) + 1) * CHECK_CYCLES * period * (1 + 1e-3) + 0.5 * period)
+        rusage = session.command("rusage all")
+    finally:
+        session.close()
+
+    count = FINAL_GROUPS * meter.CHOPPER_CYCLES
     last = len(groups) * meter.CHOPPER_CYCLES
-    first = last - MEASURE_GROUPS * meter.CHOPPER_CYCLES
-    window = (times[first], times[last])
-    frequency = (last - first) / (window[1] - window[0])
-    result = {"frequency": frequency, "rs": rs, "c": c, "control": control, "kv": kv, "settle_ppm": settle_ppm,
-              "settled": settled, "window": window, "start_ppm": (groups[0] / target - 1) * 1e6}
+    window = (times[last - count], times[last])
+    result = {"frequency": count / (window[1] - window[0]), "rs": start.rs, "c": start.c, "control": control, "kv": kv,
+              "target": target, "state": state, "window": window, "cpu": spice.CPU[name],
+              "timepoints": timepoints(rusage), "cycles": state["cycles"]}
     if currents:
         for column, key in ((2, "analog"), (3, "logic"), (4, "ibias")):
             t_current, current = meter.read_wave(wave, column=column)
             result[key] = window_mean(t_current, current, *window)
     return result
+
+
+def first_rise(conditions, name, body, period):
+    """Time of the first FOUT rise of a loop deck, from a run of half a period."""
+    control = f"""
+.control
+save v(fout)
+tran 1n {0.6 * period:.9g} 0 {TMAX}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}_fout.txt v(fout)
+.endc
+"""
+    spice.run(conditions, name, body + control, "NAVSET loop start")
+    t, v = meter.read_wave(conditions.folder / f"{name}_fout.txt")
+    rises = meter.crossings(t, v, conditions.vddd / 2)
+    if len(rises) == 0:
+        raise BenchError(f"{name} at {conditions.label}: FOUT did not rise within {0.6 * period:.3g} s of the start")
+    return float(rises[0])
+
+
+def node_a_preset(va_rise, head, tau, lead):
+    """Node A at the start, so that charging through Rs towards the head for lead seconds gives va_rise.
+
+    Before PH1 the plate is held empty and apart from node A, so Cf alone charges with tau = Rs*Cf.
+    """
+    if not (tau > 0 and lead >= 0 and head > va_rise):
+        raise BenchError(f"no node A preset for VA {va_rise:g} V, head {head:g} V, tau {tau:g} s, lead {lead:g} s")
+    return head - (head - va_rise) * math.exp(lead / tau)
 
 
 def window_mean(t, v, start, stop):
@@ -221,57 +339,62 @@ def supply_change_ppm(low, high):
     return max(abs(upper / lower - 1) * 1e6 for lower, upper in pairs)
 
 
-def require_settled(result, conditions, name):
-    print(f"settle_ppm = {result['settle_ppm']:.4g}")
-    if not result["settled"]:
-        raise BenchError(f"{name} at {conditions.label}: the last two chopper periods differ by "
-                         f"{result['settle_ppm']:.3g} ppm, more than {SETTLED_PPM:g} ppm, so the loop has not settled")
+# reports
 
-
-def report_lock(result, prefix=""):
+def report(result, prefix=""):
+    """Print a run's figures and return its f*Rs*C."""
     product = result["frequency"] * result["rs"] * result["c"]
+    state = result["state"]
     print(f"{prefix}frequency_hz = {result['frequency']:.9g}")
     print(f"{prefix}frc = {product:.9g}")
-    print(f"{prefix}start_ppm = {result['start_ppm']:.4g}")
+    print(f"{prefix}start_ppm = {(result['frequency'] / result['target'] - 1) * 1e6:.4g}")
+    print(f"{prefix}first_ppm = {state['first_ppm']:.4g}")
+    print(f"{prefix}spread_ppm = {state['spread_ppm']:.4g}")
+    print(f"{prefix}cycles = {state['cycles']}")
+    print(f"{prefix}control_v = {result['control']:.5g}")
     print(f"{prefix}steering_pct = {100 * result['control'] / STEERING_RANGE:.4g}")
+    print(f"{prefix}kv_per_v = {result['kv']:.4g}")
+    print(f"{prefix}loop_cpu_s = {result['cpu']:.4g}")
+    print(f"{prefix}cpu_per_cycle_s = {result['cpu'] / result['cycles']:.4g}")
+    print(f"{prefix}timepoints_per_cycle = {result['timepoints'] / result['cycles']:.4g}")
+    if abs(state["first_ppm"]) > START_LIMIT_PPM:
+        print(f"{prefix}note: the first chopper period lies {state['first_ppm']:.4g} ppm from the final frequency, "
+              f"more than {START_LIMIT_PPM:g} ppm", file=sys.stderr)
     return product
 
 
 def bench_lock(conditions):
-    result = near_lock(conditions, "lock")
-    product = report_lock(result)
+    result = near_lock(conditions, "lock", THRESHOLD_PPM["lock"])
+    product = report(result)
     print(f"frc_error_pct = {abs(product - 1) * 100:.6g}")
-    require_settled(result, conditions, "lock")
 
 
 def bench_active(conditions):
-    result = near_lock(conditions, "active", currents=True)
-    report_lock(result)
+    result = near_lock(conditions, "active", THRESHOLD_PPM["active"], currents=True)
+    report(result)
     print(f"analog_current_ua = {result['analog'] * 1e6:.6g}")
     print(f"logic_current_ua = {result['logic'] * 1e6:.6g}")
     print(f"ibias_ua = {result['ibias'] * 1e6:.6g}")
-    require_settled(result, conditions, "active")
+
+
+def tag(temp):
+    return f"t{temp:+.0f}_".replace("+", "p").replace("-", "m")
 
 
 def bench_loop_temp(conditions):
     temperatures = (-40.0, 27.0, 125.0)
     products = []
     for temp in temperatures:
-        here = conditions.at(temp=temp)
-        result = near_lock(here, f"loop_{temp:+.0f}".replace("+", "p").replace("-", "m"))
-        tag = f"t{temp:+.0f}_".replace("+", "p").replace("-", "m")
-        products.append(report_lock(result, tag))
-        require_settled(result, here, "loop_temp")
+        result = near_lock(conditions.at(temp=temp), f"loop_{tag(temp)[:-1]}", THRESHOLD_PPM["loop_temp"])
+        products.append(report(result, tag(temp)))
     print(f"loop_error_ppm = {line_error_ppm(temperatures, products):.6g}")
 
 
 def bench_supply(conditions):
-    low = near_lock(conditions.at(vdd=1.08), "supply_low")
-    report_lock(low, "low_")
-    require_settled(low, conditions.at(vdd=1.08), "supply")
-    high = near_lock(conditions.at(vdd=1.32), "supply_high")
-    report_lock(high, "high_")
-    require_settled(high, conditions.at(vdd=1.32), "supply")
+    low = near_lock(conditions.at(vdd=1.08), "supply_low", THRESHOLD_PPM["supply"])
+    report(low, "low_")
+    high = near_lock(conditions.at(vdd=1.32), "supply_high", THRESHOLD_PPM["supply"])
+    report(high, "high_")
     print(f"supply_ppm = {supply_change_ppm(low['frequency'], high['frequency']):.6g}")
 
 

@@ -1,5 +1,6 @@
 """ngspice runs for the command benches."""
 
+import contextlib
 import dataclasses
 import os
 import re
@@ -20,6 +21,18 @@ _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 
 CPU = {}
+
+# The kit's MOS charges on a logic node are a few fC, below ngspice's default chgtol of 10 fC,
+# so its truncation-error control stops seeing logic edges and takes steps across them, where
+# the models' Newton iteration, which has no voltage limiting, can run away. A chgtol of 0.1 fC
+# keeps every logic node in view.
+CHGTOL = 1e-16
+RELTOL = 1e-4
+
+
+def solver_options(reltol=RELTOL):
+    """The .option settings of every transient run: gear, reltol and the charge tolerance."""
+    return f"method=gear reltol={reltol:g} chgtol={CHGTOL:g}"
 
 
 class SimulationError(RuntimeError):
@@ -83,6 +96,12 @@ def values(log):
     return {name.lower(): float(number) for name, number in _VALUE.findall(log)}
 
 
+def node_values(log):
+    """{node: volts} of the 'node = number' lines that 'print all' writes, hierarchical names included."""
+    found = re.findall(r"^\s*([a-z_][\w.#:]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log, re.M | re.I)
+    return {name.lower(): float(number) for name, number in found}
+
+
 def failures(log):
     """Lines of a log that make a run worthless, failed measures included."""
     found = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
@@ -90,14 +109,36 @@ def failures(log):
     return found
 
 
+def deck_text(conditions, name, body, title=None):
+    """A whole deck: title, the corner's header, the cells, the bench sources and the body."""
+    return (f"* {title or name} at {conditions.label}\n{header_text(conditions)}"
+            f".include \"{conditions.netlist}\"\n.include \"{FIXTURE}\"\n{body.strip()}\n.end\n")
+
+
+def template(name, **fields):
+    """Deck text from bench/NAME with each @FIELD@ filled in; a field left over raises."""
+    path = ROOT / "bench" / name
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the deck text {path}: {error.strerror}") from None
+    for key, value in fields.items():
+        marker = f"@{key.upper()}@"
+        if marker not in text:
+            raise SimulationError(f"{path.name} has no field {marker}")
+        text = text.replace(marker, str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{path.name}: field {left[0]} was not filled in")
+    return text
+
+
 def run(conditions, name, body, title=None):
     """Run one deck in the bench's folder and return its values; any error raises."""
     folder = conditions.folder
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    text = (f"* {title or name} at {conditions.label}\n{header_text(conditions)}"
-            f".include \"{conditions.netlist}\"\n.include \"{FIXTURE}\"\n{body.strip()}\n.end\n")
-    deck.write_text(text)
+    deck.write_text(deck_text(conditions, name, body, title))
     print(f"running {name} at {conditions.label}", file=sys.stderr, flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -111,3 +152,74 @@ def run(conditions, name, body, title=None):
     if problems:
         raise SimulationError(f"{name} at {conditions.label}: {problems[0]} (see {log})")
     return values(output)
+
+
+class Session:
+    """An interactive ngspice run that the bench can stop, read and resume.
+
+    Commands go to ngspice in pipe mode, each batch closed by an echo of a marker, so the
+    bench reads exactly the output of what it asked. Any error line ends the session.
+    """
+
+    MARKER = "navset-session-ready"
+
+    def __init__(self, conditions, name, body, title=None):
+        self.conditions, self.name = conditions, name
+        folder = conditions.folder
+        (folder / f"{name}.sp").write_text(deck_text(conditions, name, body, title))
+        self.log = folder / f"{name}.log"
+        self.text = []
+        print(f"running {name} at {conditions.label}", file=sys.stderr, flush=True)
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command(f"source {name}.sp")
+
+    def command(self, *lines):
+        """Send commands and return their output; an error in it raises."""
+        try:
+            for line in (*lines, f"echo {self.MARKER}"):
+                self.process.stdin.write(line + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self._fail("ngspice stopped taking commands")
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._fail("ngspice ended in the middle of a command")
+            if line.strip() == self.MARKER:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.text.append(text)
+        problems = failures(text)
+        if problems:
+            self._fail(problems[0])
+        return text
+
+    def advance(self, until, start=None):
+        """Start the transient with the command start, or resume it, and stop it past until (s)."""
+        self.command("delete all", f"stop when time > {until:.9g}")
+        return self.command(start or "resume")
+
+    def close(self):
+        """End ngspice, account its CPU and keep its log."""
+        with contextlib.suppress(BrokenPipeError, OSError):
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.text.append(rest)
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        CPU[self.name] = CPU.get(self.name, 0.0) + after.ru_utime + after.ru_stime - self.before.ru_utime - self.before.ru_stime
+        self.log.write_text("".join(self.text))
+        if code != 0:
+            raise SimulationError(f"{self.name} at {self.conditions.label}: ngspice exit code {code} (see {self.log})")
+
+    def _fail(self, problem):
+        with contextlib.suppress(OSError):
+            self.process.kill()
+        self.process.wait()
+        self.log.write_text("".join(self.text))
+        raise SimulationError(f"{self.name} at {self.conditions.label}: {problem} (see {self.log})")

@@ -74,6 +74,21 @@ def test_control_for_inverts_an_exponential_vco():
 def test_control_for_refuses_a_falling_vco():
     with pytest.raises(loop.BenchError):
         loop.control_for([-0.1, 0.1], [800e3, 700e3], 750e3)
+    with pytest.raises(loop.BenchError):
+        loop.control_for([-0.1, 0.0, 0.1], [700e3, 760e3, 740e3], 750e3)
+
+
+def test_control_for_follows_the_curvature_through_three_points():
+    controls = np.array([-0.1, 0.0, 0.1])
+    frequencies = 750e3 * np.exp(1.3 * controls + 2.0 * controls ** 2)
+    control, slope = loop.control_for(controls, frequencies, 750e3 * math.exp(1.3 * 0.03 + 2.0 * 0.03 ** 2))
+    assert control == pytest.approx(0.03, abs=1e-9)
+    assert slope == pytest.approx(1.3 + 4.0 * 0.03, rel=1e-6)
+
+
+def test_control_for_refuses_a_target_far_outside_the_sweep():
+    with pytest.raises(loop.BenchError):
+        loop.control_for([-0.1, 0.0, 0.1], 750e3 * np.exp(1.3 * np.array([-0.1, 0.0, 0.1])), 2 * 750e3)
 
 
 # wake-up time
@@ -120,12 +135,98 @@ def test_wakeup_post_fails_on_a_missing_record(tmp_path, monkeypatch):
     assert wakeup.main() == 1
 
 
-# near-lock preset
+# near-lock presets
 
-def test_preset_splits_the_control_and_covers_every_capacitor_array():
-    card = loop.preset(-0.05)
-    assert card.startswith(".ic ")
-    assert "v(xcore.vop)={0.6*vdd + -0.025}" in card
-    assert "v(xcore.von)={0.6*vdd - -0.025}" in card
-    assert sum(f"v(xcore.xbridge.xcf{k}.1)={{vdd/2}}" in card for k in range(1, 17)) == 16
-    assert sum(f"v(xcore.xfilter.xco{k}.1)={{0.6*vdd + -0.025}}" in card for k in range(1, 8)) == 7
+def test_ring_presets_leave_one_stage_to_switch_first():
+    nodes = loop.ring_presets()
+    levels = [nodes[f"xcore.xvco.r{k}"] for k in range(9)]
+    assert levels[0] == "{vdd}" and levels[1] == "0" and levels[8] == "{vdd}"
+    inconsistent = [k for k in range(9) if (levels[k] == "0") == (levels[(k + 1) % 9] == "0")]
+    assert inconsistent == [8]
+
+
+def test_ic_card_writes_every_node_once():
+    nodes = {f"n{k}": float(k) / 10 for k in range(14)} | {"x": "{vdd}"}
+    card = loop.ic_card(nodes)
+    assert all(line.startswith(".ic ") for line in card.splitlines())
+    assert card.count("v(") == 15
+    assert "v(n13)=1.3" in card and "v(x)={vdd}" in card
+
+
+# settling of a near-lock run
+
+def decaying_groups(first_ppm, tau_cycles, count, final=750e3):
+    """Chopper-period frequencies of a first-order approach to final."""
+    cycles = np.arange(count) * 8 + 4
+    return final * (1 + first_ppm * 1e-6 * np.exp(-cycles / tau_cycles))
+
+
+def test_settle_state_waits_for_three_close_periods():
+    groups = decaying_groups(100.0, 16.0, 3)
+    assert not loop.settle_state(groups, 5.0)["settled"]
+    groups = decaying_groups(100.0, 16.0, 9)
+    state = loop.settle_state(groups, 5.0)
+    assert state["settled"]
+    assert state["spread_ppm"] <= 5.0
+    assert state["first_ppm"] == pytest.approx(100 * math.exp(-4 / 16), rel=0.05)
+
+
+def test_settle_state_holds_off_until_the_minimum_cycles():
+    groups = np.full(4, 750e3)
+    groups[0] *= 1 + 1000e-6
+    state = loop.settle_state(groups, 5.0)
+    assert state["spread_ppm"] == pytest.approx(0.0, abs=1e-9)
+    assert state["minimum_cycles"] == pytest.approx(17 * math.log(1.4 * 1000 / 5), rel=1e-3)
+    assert not state["settled"]
+
+
+def test_settle_state_sign_of_the_first_error():
+    above = loop.settle_state(decaying_groups(+200.0, 16.0, 12), 5.0)
+    below = loop.settle_state(decaying_groups(-200.0, 16.0, 12), 5.0)
+    assert above["first_ppm"] > 0 > below["first_ppm"]
+    assert above["minimum_cycles"] == pytest.approx(below["minimum_cycles"], rel=1e-3)
+
+
+def test_settle_state_waits_on_a_plateau_away_from_the_target():
+    groups = np.full(4, 750e3)
+    plain = loop.settle_state(groups, 5.0)
+    assert plain["settled"]
+    held = loop.settle_state(groups, 5.0, target=750e3 * (1 + 200e-6))
+    assert held["minimum_cycles"] == pytest.approx(17 * math.log(1.4 * 200 / 5), rel=1e-3)
+    assert not held["settled"]
+    below = loop.settle_state(groups, 5.0, target=750e3 * (1 - 200e-6))
+    assert below["minimum_cycles"] == pytest.approx(held["minimum_cycles"], rel=1e-3)
+
+
+def test_settle_state_refuses_a_bad_threshold():
+    with pytest.raises(loop.BenchError):
+        loop.settle_state(decaying_groups(100.0, 16.0, 5), 0.0)
+
+
+def test_timepoints_reads_the_last_rusage():
+    text = "Accepted timepoints = 100\nfoo\nAccepted timepoints = 2500\n"
+    assert loop.timepoints(text) == 2500
+    with pytest.raises(loop.BenchError):
+        loop.timepoints("no usage here")
+
+
+# node A preset
+
+def test_node_a_preset_charges_back_to_the_value_at_the_rise():
+    tau = 1.33e6 * 16e-12
+    start = loop.node_a_preset(0.5986, 1.194, tau, 72e-9)
+    assert start < 0.5986
+    reached = 1.194 - (1.194 - start) * math.exp(-72e-9 / tau)
+    assert reached == pytest.approx(0.5986, abs=1e-12)
+    assert 0.5986 - start == pytest.approx((1.194 - 0.5986) * 72e-9 / tau, rel=0.01)
+
+
+def test_node_a_preset_with_no_lead_is_the_value_itself():
+    assert loop.node_a_preset(0.6, 1.2, 2e-5, 0.0) == pytest.approx(0.6, abs=1e-15)
+
+
+def test_node_a_preset_refuses_impossible_inputs():
+    with pytest.raises(loop.BenchError):
+        loop.node_a_preset(0.6, 0.5, 2e-5, 1e-8)
+    with pytest.raises(loop.BenchError):
+        loop.node_a_preset(0.6, 1.2, 2e-5, -1e-8)

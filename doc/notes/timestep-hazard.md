@@ -1,0 +1,34 @@
+# Time-step collapse at the clock generator
+
+## Failure
+
+Runs of the VCO, bias and clock generator stopped with "timestep too small" a few microseconds after release, named node vdda_src, and did so at reltol 1e-4 and 2e-5 with gear and with trap. Only reltol 1e-5 ran, and there the bridge-alone balance runs still stopped in most runs. The first build's standard-cell clock generator, a hand-made static toggle flip-flop and this round's hand-written clock generator all showed it.
+
+The runs that isolated it (schematic, tt, reltol 1e-4, maximum step 20 ns, the VCO, bias and clock generator alone for 59 µs):
+
+| Run | Result |
+|---|---|
+| Clock generator with its window gates only, no counter | completes |
+| Window gates and one master latch | completes |
+| Window gates, one master and one slave latch | stops at 8.0 µs |
+| Whole clock generator | stops at 2.4 µs |
+| A static toggle flip-flop clocked by a pulse source with 2 ns edges, the VCO running beside it | completes |
+| The same flip-flop clocked by the VCO's tap restorer | stops at 3.5 µs |
+| Whole clock generator, 0.5 to 2 fF on every inner node | stops at 5.9 to 8.9 µs |
+| Ideal resistors in place of the VCO's rhigh | stops at 2.2 µs |
+| Maximum step 2 ns or 5 ns | stops at 6.5 and 4.4 µs |
+| trtol 1 | stops at 25 µs |
+| chgtol 1e-16 C | completes, 49 239 time points |
+| chgtol 1e-16 C at reltol 2e-5 | completes |
+
+## Cause
+
+A Verilog-A probe compiled with OpenVAF printed the node voltages at every Newton iteration. At the failing time point, which follows a step of about 8 ns taken as a tap's restorer starts to switch, the iterates of the clock generator's nodes leave the rails at once (5 V, then 26 V, then 1e5 V) and end as NaN after about 75 iterations. ngspice starts each shorter retry from the last iterate, not from the last accepted solution, so every retry starts from NaN, and the first free node in its list (vdda_src) is reported.
+
+The step was that long because the truncation-error control did not see the logic. ngspice limits a capacitor's charge error to reltol times the larger of its charge and chgtol, and the default chgtol of 1e-14 C is more than the whole charge of a logic node of the kit's MOS (a few fF at 1.2 V). The step was therefore set by the large capacitors and the ring's cap_cmim loads, and one step could hold a restorer's whole snap and the latches it clocks. The kit's PSP model, compiled to OSDI, has no Newton voltage limiting, so such a step can diverge. Regenerative latches make the divergence likely, which is why the combinational gates alone ran. A tight reltol only shrank the charge floor reltol·chgtol with it.
+
+## Fix
+
+Every transient run takes chgtol = 1e-16 C (navset.spice.solver_options), a tenth of the charge on a 1 fF node at 1 V, so the truncation-error control sees each logic edge from its start. The same VCO, bias and clock generator run then completes at reltol 1e-4 and 2e-5, with maximum steps of 10, 15 and 25 ns, in 49 000 time points and 190 CPU-s for 59 µs at 1e-4. The bridge-alone balance runs no longer stop, so their retries with a shorter maximum step are gone.
+
+The loop runs at reltol 1e-4 with this chgtol. The bridge-alone balance at tt gives f·Rs·C = 1.0023447 at reltol 1e-4, 1.0023451 at 1e-5 and 1.0023452 at 1e-6 (schematic), so the looser setting costs 0.5 ppm there and saves 40 % of the CPU against 1e-5.
