@@ -43,7 +43,7 @@ XWOUT FOUT 0 cparasitic c=50f
 .option @OPTIONS@
 .control
 save v(tapa) v(ph1) v(ph2) v(va) v(vb)
-tran @STEP@ @STOP@
+tran 1n @STOP@ 0 @TMAX@
 set wr_singlescale
 set wr_vecnames
 wrdata @WAVE@ v(tapa) v(ph1) v(ph2) v(va) v(vb)

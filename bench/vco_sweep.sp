@@ -14,18 +14,12 @@ XVCO VDDA VDDD 0 VOP VON VB IBV PD TAPA TAPB TAPC TAPD navset_vco
 VBSRC VBSRC 0 @VB@
 RVB VBSRC VB 333k
 
-* clock generator and wire loads as in navset_core
-* The clock generator's edges reach the ring through the restorers and move it by about 90 ppm.
-XCLK VDDD 0 TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
-XWTA TAPA 0 cparasitic c=2f
-XWTB TAPB 0 cparasitic c=2f
-XWTC TAPC 0 cparasitic c=2f
-XWTD TAPD 0 cparasitic c=2f
-XWPH1 PH1 0 cparasitic c=30f
-XWPH2 PH2 0 cparasitic c=30f
-XWCH CHOP 0 cparasitic c=30f
-XWCHB CHOPB 0 cparasitic c=30f
-CFOUT FOUT 0 50f
+* tap loads
+* The clock generator's own effect on the ring, about 90 ppm, is left to the trial run of the loop.
+XWTA TAPA 0 cparasitic c=5f
+XWTB TAPB 0 cparasitic c=5f
+XWTC TAPC 0 cparasitic c=5f
+XWTD TAPD 0 cparasitic c=5f
 
 * start from an operating point with the ring preset
 @PRESETS@

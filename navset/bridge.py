@@ -116,7 +116,6 @@ RUN_CYCLES = 8
 SKIP_CYCLES = 2
 SPAN = 2e-3
 SLOPE_TOLERANCE = 0.25
-STEP_DIVISIONS = 200
 
 
 @dataclasses.dataclass(frozen=True)
@@ -251,7 +250,7 @@ def balance_run(conditions, name, product, rc, va, cycles=RUN_CYCLES, reltol=spi
     before = spice.CPU.get(name, 0.0)
 
     body = spice.template("bridge_balance.sp", va=f"{va:.9g}", options=spice.solver_options(reltol),
-                          step=f"{period / STEP_DIVISIONS:.6g}", stop=f"{stop:.9g}", wave=f"{name}_wave.txt", **pulses)
+                          tmax=spice.MAX_STEP, stop=f"{stop:.9g}", wave=f"{name}_wave.txt", **pulses)
     spice.run(conditions, name, body, "NAVSET bridge and clock generator")
     cpu = spice.CPU[name] - before
 

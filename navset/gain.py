@@ -88,7 +88,7 @@ def relative_gains(conditions, target):
     presets = {}
     for name, _ in IBIAS:
         presets |= loop.ring_presets(f"x{name}.xvco")
-    body = spice.template("loop_gain_kv.sp", steps=steps, stop=f"{2 * dwell:.9g}", tmax=loop.TMAX,
+    body = spice.template("loop_gain_kv.sp", steps=steps, stop=f"{2 * dwell:.9g}", tmax=spice.MAX_STEP,
                           presets=loop.ic_card(presets), options=spice.solver_options())
     spice.run(conditions, "gain_kv", body, "Bias and VCO at three IBIAS")
     gains = {}

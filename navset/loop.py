@@ -10,6 +10,7 @@ import numpy as np
 from navset import meter, spice
 
 MAX_CYCLES = 100
+TRIAL_CYCLES = 4
 SKIPPED_CYCLES = 1
 CHECK_CYCLES = meter.CHOPPER_CYCLES
 FINAL_GROUPS = 3
@@ -17,9 +18,8 @@ START_LIMIT_PPM = 100.0
 STEERING_RANGE = 0.2
 VCO_CONTROLS = (-0.1, 0.0, 0.1)
 VCO_SETTLE_CYCLES = 2
-VCO_MEASURE_CYCLES = 4
+VCO_MEASURE_CYCLES = 3
 VCO_SLOWEST = 0.75
-TMAX = "20n"
 IBIAS = "1u"
 
 CF_UNITS = 16
@@ -93,7 +93,7 @@ def vco_frequencies(conditions, controls=VCO_CONTROLS, target=750e3, vb="{vdd/2}
         begin = index * dwell
         points += [f"{begin + (1e-9 if index else 0):.9g} {control / 2:.6g}", f"{begin + dwell:.9g} {control / 2:.6g}"]
     body = spice.template("vco_sweep.sp", sources=sources(), steps=" ".join(points), vb=vb, common_mode=common,
-                          presets=ic_card(ring_presets("xvco")), options=spice.solver_options(reltol), tmax=TMAX,
+                          presets=ic_card(ring_presets("xvco")), options=spice.solver_options(reltol), tmax=spice.MAX_STEP,
                           stop=f"{len(controls) * dwell:.9g}")
     spice.run(conditions, "vco", body, "Bias and VCO")
     t, v = meter.read_wave(conditions.folder / "vco_taps.txt")
@@ -231,15 +231,20 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
     presets |= ring_presets()
     period = 1 / target
 
-    # Time the first TAPA rise from the ring's preset, then preset node A so it reaches the
-    # bridge's steady value at that rise.
+    # Time the first FOUT rise from the ring's preset, so that node A can be preset to reach the
+    # bridge's steady value at that rise. Then run the loop for a chopper period to find its own
+    # VB, which the chopper's kick moves, and the VCO's frequency at the preset control.
     presets["xcore.va"] = start.va_start
-    body = spice.template("near_lock.sp", sources=sources(), core=spice.CORE, presets=ic_card(presets),
-                          options=spice.solver_options(reltol))
-    lead = first_rise(conditions, f"{name}_start", body, period)
-    presets["xcore.va"] = node_a_preset(start.va_start, 2 * start.vb, start.rs * CF_UNITS * start.c, lead)
-    body = spice.template("near_lock.sp", sources=sources(), core=spice.CORE, presets=ic_card(presets),
-                          options=spice.solver_options(reltol))
+    rises, _ = trial_run(conditions, f"{name}_lead", loop_deck(presets, reltol), period, 0.6)
+    lead = float(rises[0])
+    tau = start.rs * CF_UNITS * start.c
+    presets["xcore.va"] = node_a_preset(start.va_start, 2 * start.vb, tau, lead)
+    rises, vb_loop = trial_run(conditions, f"{name}_trial", loop_deck(presets, reltol), period)
+    found = TRIAL_CYCLES / (rises[SKIPPED_CYCLES + TRIAL_CYCLES] - rises[SKIPPED_CYCLES])
+    control += math.log(target / found) / kv
+    presets |= preset_voltages(conditions, control, vb)
+    presets["xcore.va"] = node_a_preset(start.va_start + vb_loop - start.vb, 2 * vb_loop, tau, lead)
+    body = loop_deck(presets, reltol)
 
     vectors = ["v(fout)"] + (["i(vsensea)", "i(vsensed)", "i(vsensei)"] if currents else [])
     wave = conditions.folder / f"{name}_wave.txt"
@@ -247,7 +252,7 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
     try:
         session.command(f"save {' '.join(vectors)}", "set wr_singlescale", "set wr_vecnames")
         stop = (SKIPPED_CYCLES + FINAL_GROUPS * CHECK_CYCLES + 0.5) * period
-        tran = f"tran 1n {(MAX_CYCLES + SKIPPED_CYCLES + 2) * period:.9g} 0 {TMAX}"
+        tran = f"tran 1n {(MAX_CYCLES + SKIPPED_CYCLES + 2) * period:.9g} 0 {spice.MAX_STEP}"
         session.advance(stop, tran)
         while True:
             session.command(f"wrdata {wave.name} {' '.join(vectors)}")
@@ -283,23 +288,33 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
     return result
 
 
-def first_rise(conditions, name, body, period):
-    """Time of the first FOUT rise of a loop deck, from a run of half a period."""
+def loop_deck(presets, reltol):
+    """The near-lock deck with these presets."""
+    return spice.template("near_lock.sp", sources=sources(), core=spice.CORE, presets=ic_card(presets),
+                          options=spice.solver_options(reltol))
+
+
+def trial_run(conditions, name, body, period, cycles=meter.CHOPPER_CYCLES + SKIPPED_CYCLES + 0.5):
+    """FOUT rises and the mean of VB between the first and last rise of a short run of a loop deck."""
     control = f"""
 .control
-save v(fout)
-tran 1n {0.6 * period:.9g} 0 {TMAX}
+save v(fout) v(xcore.vb)
+tran 1n {cycles * period:.9g} 0 {spice.MAX_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}_fout.txt v(fout)
+wrdata {name}_wave.txt v(fout) v(xcore.vb)
 .endc
 """
     spice.run(conditions, name, body + control, "NAVSET loop start")
-    t, v = meter.read_wave(conditions.folder / f"{name}_fout.txt")
+    wave = conditions.folder / f"{name}_wave.txt"
+    t, v = meter.read_wave(wave)
     rises = meter.crossings(t, v, conditions.vddd / 2)
-    if len(rises) == 0:
-        raise BenchError(f"{name} at {conditions.label}: FOUT did not rise within {0.6 * period:.3g} s of the start")
-    return float(rises[0])
+    if len(rises) < min(cycles, SKIPPED_CYCLES + TRIAL_CYCLES + 1):
+        raise BenchError(f"{name} at {conditions.label}: FOUT rose {len(rises)} times in {cycles:g} periods")
+    if len(rises) < 2:
+        return rises, float("nan")
+    t_vb, vb = meter.read_wave(wave, column=2)
+    return rises, window_mean(t_vb, vb, rises[0], rises[-1])
 
 
 def node_a_preset(va_rise, head, tau, lead):

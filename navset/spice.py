@@ -29,6 +29,11 @@ CPU = {}
 CHGTOL = 1e-16
 RELTOL = 1e-4
 
+# A tap restorer turns a ring node's slow ramp into a sub-nanosecond edge without a breakpoint,
+# and a step chosen on the ramp can hold that edge and the latches it clocks. The step limit
+# keeps such an edge to a few Newton-sized pieces.
+MAX_STEP = "2n"
+
 
 def solver_options(reltol=RELTOL):
     """The .option settings of every transient run: gear, reltol and the charge tolerance."""

@@ -53,7 +53,7 @@ def bench_wakeup(conditions):
     stop = RELEASE + PRECHARGE + AFTER_PRE_CYCLES * rs * c
     pd, pre = sequencer_inputs()
     body = spice.template("wakeup.sp", sources=loop.sources(pd_input=pd, pre_input=pre, rail_start="0"), core=spice.CORE,
-                          options=spice.solver_options(), tmax=loop.TMAX, stop=f"{stop:.9g}")
+                          options=spice.solver_options(), tmax=spice.MAX_STEP, stop=f"{stop:.9g}")
     found = spice.run(conditions, "wakeup", body, "NAVSET wake-up from power-down")
     t, v = meter.read_wave(conditions.folder / "wakeup_fout.txt")
     times = meter.crossings(t, v, conditions.vddd / 2)

@@ -16,7 +16,7 @@ C is therefore held empty through both gaps between the phases. While the sharin
 
 ## Balance run
 
-`navset.bridge.balance(conditions, name="balance", span=2e-3, cycles=8, reltol=1e-6)` runs the bridge with the real clock generator at two loop frequencies and returns a `Balance`. The deck text is bench/bridge_balance.sp. The near-lock benches call it to find where they start.
+`navset.bridge.balance(conditions, name="balance", span=2e-3, cycles=8, reltol=1e-4)` runs the bridge with the real clock generator at two loop frequencies and returns a `Balance`. The deck text is bench/bridge_balance.sp. The near-lock benches call it to find where they start.
 
 | Field | Meaning |
 |---|---|
@@ -36,7 +36,7 @@ A check run at the interpolated balance (tt, 125 °C) gave a mean VA − VB of �
 |---|---|
 | One run, eight cycles, with the clock generator | 29 to 31 s, 3.7 s a cycle |
 | One run with the clock generator's phase gates only | 14 to 18 s, 2.0 to 2.3 s a cycle |
-| One balance (two runs and the Rs and C operating point) | about 60 s, up to 110 s when a run is repeated |
+| One balance (two runs and the Rs and C operating point) | about 60 s |
 | bridge_balance (five balances) | 347 s |
 
 ## Results
@@ -106,7 +106,7 @@ A run started with uic began with node A 14 mV below its preset and node B at 0.
 
 ### Time step collapse
 
-Runs with the clock generator stopped with "timestep too small" at an ordinary tap edge, at reltol 1e-5 in most runs and at 1e-6 in about one run in five, with the failing node reported as vdda, vddd or pd. Removing the clock generator's counter cured most cases, and 1 GΩ from its write-stack nodes to ground cured some, but one case remained with the phase gates only. A changed maximum time step moves the failure. The cause is not found. The balance run repeats a run that stops this way with a step of T/170 and then T/230, and raises if all three stop.
+Runs with the clock generator stopped with "timestep too small" at an ordinary tap edge, at reltol 1e-5 in most runs and at 1e-6 in about one run in five, with the failing node reported as vdda, vddd or pd. The cause and its fix are in the note on time-step collapse at the clock generator: the run steps across a tap restorer's edge and the latches it clocks, and the Newton iteration of the kit's MOS model runs away. With chgtol = 1e-16 C and a 2 ns maximum step the balance runs complete, and the repeats with a shorter step that the first version of the balance run made are gone.
 
 ### Supply change of the channel charge
 

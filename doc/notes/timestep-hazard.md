@@ -29,6 +29,15 @@ The step was that long because the truncation-error control did not see the logi
 
 ## Fix
 
-Every transient run takes chgtol = 1e-16 C (navset.spice.solver_options), a tenth of the charge on a 1 fF node at 1 V, so the truncation-error control sees each logic edge from its start. The same VCO, bias and clock generator run then completes at reltol 1e-4 and 2e-5, with maximum steps of 10, 15 and 25 ns, in 49 000 time points and 190 CPU-s for 59 µs at 1e-4. The bridge-alone balance runs no longer stop, so their retries with a shorter maximum step are gone.
+Two settings of every transient run mend it (navset.spice.solver_options and MAX_STEP). chgtol is 1e-16 C, a tenth of the charge on a 1 fF node at 1 V, so the truncation-error control sees the logic nodes. The maximum step is 2 ns, shorter than the stretch of a ring node's ramp in which a restorer switches, so no step can hold a whole tap edge and the latches behind it.
 
-The loop runs at reltol 1e-4 with this chgtol. The bridge-alone balance at tt gives f·Rs·C = 1.0023447 at reltol 1e-4, 1.0023451 at 1e-5 and 1.0023452 at 1e-6 (schematic), so the looser setting costs 0.5 ppm there and saves 40 % of the CPU against 1e-5.
+chgtol alone was not enough. The bridge-alone balance at tt and −40 °C, whose taps come from 20 ns ramps through restorers, still stopped at 3.9 µs with it. Ten runs of that deck at −40, 0, 27, 60 and 125 °C, each from two node A presets, gave these counts of stops (schematic, reltol 1e-4):
+
+| Settings | Runs stopped | CPU per run |
+|---|---|---|
+| chgtol 1e-16 C, maximum step 2 ns | 0 of 10 | 25 s |
+| chgtol 1e-16 C, maximum step 1 ns | 0 of 10 | 31 s |
+| chgtol 1e-16 C, trtol 3 | 1 of 10 | 27 s |
+| chgtol 1e-17 C | 2 of 10 | 27 s |
+
+The VCO, bias and clock generator run of the table above then completes at reltol 1e-4 and 2e-5. The bridge-alone balance at tt gives f·Rs·C = 1.0023447 at reltol 1e-4, 1.0023451 at 1e-5 and 1.0023452 at 1e-6 (schematic), so every loop bench runs at reltol 1e-4.

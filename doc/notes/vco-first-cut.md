@@ -1,15 +1,25 @@
-# VCO first cut
+# VCO
 
-## Failure
+navset_vco is a plain current-starved ring of nine stages with cap_cmim loads. An amplifier forces VB across Rv (four rhigh units in one instance), so the centre current is VB/Rv and follows the bridge's 1/Rs. A degenerated pair with three rhigh units steers 0.3 of the centre current either way on top of a fixed 0.7.
 
-The first VCO held each ring stage as a current-starved switch with its own threshold detector, a 16-unit Rv and several bias copies, 163 elements in all. In the loop it cost more CPU per cycle than the rest of the analog blocks together.
+## Ring at the loop frequency
 
-## Fix
+The ring runs at the loop frequency f, not at 2f, and four inverters on VDDD restore four of its nodes as taps for the clock generator. Each tap rises when its ring node falls, and the nine falling edges of a ring are exactly T/9 apart whatever the stages' rise and fall asymmetry, so the taps R0, R6, R8 and R7 give rising edges at 0, 3T/9, 4T/9 and 8T/9 (TAPA to TAPD). A ring's duty cycle departs from one half by only the stage asymmetry over 18, which keeps every tap's fall outside the windows it bounds. The stage loads were doubled to 8.4 µm squares (106 fF) to halve the frequency.
 
-The VCO was redrawn as a plain current-starved ring of nine stages with 50 fF cap_cmim loads (93 elements). An amplifier forces VB across four rhigh units, so the centre current is VDDA/(2·Rv) and follows 1/Rs. A degenerated pair with three rhigh units steers 0.3 of the centre current either way on top of a fixed 0.7.
+| Figure (bias and VCO alone, tt, 1.2 V, 27 °C, schematic) | Value |
+|---|---|
+| TAPA frequency at zero control, VB = VDDA/2 | 776 kHz, 1.038 of 1/(Rs·C) |
+| At −0.1 V and +0.1 V of control | 678 and 878 kHz |
+| Kv at zero control (loop_gain bench) | 1.31 /V |
+| Tap rises, in units of T/9 | 3.00, 4.00 and 7.99 after TAPA |
+| TAPA duty cycle | 0.496 |
 
-## Result and what is still open
+Running the ring at f did not halve the time points per loop cycle. The ring's slow ramps, not its edges, set the step there, and the VCO and bias alone took about 1 100 time points per µs at either frequency with a 1 ns maximum step.
 
-Free-running at zero control against 2/(Rs·C) of the kit (VCO alone with ideal IBV, reltol 1e-4, 30 µs, schematic), with stage loads of 6 µm squares: 0.992 at tt, 0.818 at ss_cold and 0.965 at ff_hot. The loads were then cut to 5.75 µm squares to move the centre about 9 % up, so that the slow, cold corner stays inside the steering range. At tt the steering is +24.5 % and −22.7 % for ±0.2 V (Kv 1.19 /V). The ±10 % tracking of the plan is not met at ss_cold, because the starved stages switch at a threshold that moves with the cold, slow transistors.
+## Rv loop oscillation at −40 °C
 
-A second VCO drawn in parallel holds a threshold detector in every stage, so the period is 9·Cs·VDD/I whatever the threshold. Alone, it tracked 2/(Rs·C) within 0.886 to 1.079 over ss and ff, −40 and 125 °C, 1.08 and 1.32 V (reltol 1e-5, schematic), with Kv of 1.16 to 1.69 /V and 2.7 µA at tt. Its VCO and clock generator together cost about 77 CPU-seconds per loop cycle on a shared machine, which is why the plain ring is in the loop for now. The same work found three faults in the plain ring that stand in signoff/pending: its mirrors are ratioed by width, which the kit's weak-inversion lv NMOS does not follow (2.2 times more current per µm at 5 µm than at 1 µm at ss, −40 °C), the fixed-share NMOS sees the full supply in power-down, and the chopper's break-before-make gap without delay cells is likely below 1 ns.
+Near-lock runs at tt and −40 °C jittered by ±1 % from cycle to cycle and never settled. The bias and VCO alone at zero control showed why: after about 15 µs, X and the other nodes of the centre-current amplifier's loop began to alternate from one ring cycle to the next with growing amplitude, so the loop around the amplifier, the pass device and Rv had too little phase margin there. Its dominant pole was 0.1 pF of cap_cmim at the amplifier's output. With 0.4 pF (XCOUT, a 16.3 µm square) the same 30 µs run holds every period within 0.01 ns. The loop has no stability bench of its own yet, and it stands in the pending list.
+
+## Open
+
+The free-running frequency does not track 1/(Rs·C) within ±10 % at ss_cold, because the starved stages switch at a threshold that moves with the cold, slow transistors, and the mirrors are ratioed by width, which the kit's weak-inversion lv NMOS do not follow. Both stand in the pending list for the next round.
