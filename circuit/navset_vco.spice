@@ -108,4 +108,10 @@ XMTAPCP TAPC R8 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMTAPCN TAPC R8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small gate, under 1 % of the stage load
 XMTAPDP TAPD R7 VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one small gate, under 1 % of the stage load
 XMTAPDN TAPD R7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one small gate, under 1 % of the stage load
+* wire loads
+XWOUT OUT VSS cparasitic c=2f $ amplifier output to the pass device and the copy
+XWX X VSS cparasitic c=2f $ pass device to Rv and the amplifier
+XWPSUM PSUM VSS cparasitic c=5f $ ring current line along the nine starvers
+XWNB NB VSS cparasitic c=5f $ NMOS starver line along the nine starvers
+XWNC NC VSS cparasitic c=2f $ centre current mirror
 .ends navset_vco
