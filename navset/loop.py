@@ -11,12 +11,14 @@ from navset import meter, spice
 
 MAX_CYCLES = 100
 TRIAL_CYCLES = 4
+TRIAL_ATTEMPTS = 2
+TRIAL_AGREEMENT = 5e-4
 SKIPPED_CYCLES = 1
 CHECK_CYCLES = meter.CHOPPER_CYCLES
 FINAL_GROUPS = 3
 START_LIMIT_PPM = 100.0
 STEERING_RANGE = 0.2
-VCO_CONTROLS = (-0.1, 0.0, 0.1)
+VCO_CONTROLS = (-0.15, 0.0, 0.15)
 VCO_SETTLE_CYCLES = 2
 VCO_MEASURE_CYCLES = 3
 VCO_SLOWEST = 0.75
@@ -239,10 +241,18 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
     lead = float(rises[0])
     tau = start.rs * CF_UNITS * start.c
     presets["xcore.va"] = node_a_preset(start.va_start, 2 * start.vb, tau, lead)
-    rises, vb_loop = trial_run(conditions, f"{name}_trial", loop_deck(presets, reltol), period)
-    found = TRIAL_CYCLES / (rises[SKIPPED_CYCLES + TRIAL_CYCLES] - rises[SKIPPED_CYCLES])
-    control += math.log(target / found) / kv
-    presets |= preset_voltages(conditions, control, vb)
+    trials = []
+    for _ in range(TRIAL_ATTEMPTS):
+        rises, vb_loop = trial_run(conditions, f"{name}_trial", loop_deck(presets, reltol), period)
+        found = TRIAL_CYCLES / (rises[SKIPPED_CYCLES + TRIAL_CYCLES] - rises[SKIPPED_CYCLES])
+        trials.append((control, math.log(found)))
+        if len(trials) > 1 and trials[-1][0] != trials[-2][0]:
+            secant = (trials[-1][1] - trials[-2][1]) / (trials[-1][0] - trials[-2][0])
+            kv = secant if secant > 0 else kv
+        control += math.log(target / found) / kv
+        presets |= preset_voltages(conditions, control, vb)
+        if abs(found / target - 1) < TRIAL_AGREEMENT:
+            break
     presets["xcore.va"] = node_a_preset(start.va_start + vb_loop - start.vb, 2 * vb_loop, tau, lead)
     body = loop_deck(presets, reltol)
 
@@ -252,7 +262,7 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
     try:
         session.command(f"save {' '.join(vectors)}", "set wr_singlescale", "set wr_vecnames")
         stop = (SKIPPED_CYCLES + FINAL_GROUPS * CHECK_CYCLES + 0.5) * period
-        tran = f"tran 1n {(MAX_CYCLES + SKIPPED_CYCLES + 2) * period:.9g} 0 {spice.MAX_STEP}"
+        tran = f"tran 1n {1.2 * (MAX_CYCLES + SKIPPED_CYCLES + 2) * period:.9g} 0 {spice.MAX_STEP}"
         session.advance(stop, tran)
         while True:
             session.command(f"wrdata {wave.name} {' '.join(vectors)}")
@@ -270,7 +280,13 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
                 raise BenchError(f"{name} at {conditions.label}: not settled after {state['cycles']} loop cycles "
                                  f"(last three chopper periods {state['spread_ppm']:.3g} ppm apart, "
                                  f"first {state['first_ppm']:.4g} ppm, limit {threshold_ppm:g} ppm)")
+            reached = t[-1]
             session.advance(times[0] + (len(groups) + 1) * CHECK_CYCLES * period * (1 + 1e-3) + 0.5 * period)
+            session.command(f"wrdata {wave.name} {' '.join(vectors)}")
+            t, v = meter.read_wave(wave)
+            if t[-1] < reached + 0.5 * period:
+                raise BenchError(f"{name} at {conditions.label}: the transient ended or stalled at {t[-1]:.6g} s "
+                                 f"after {state['cycles']} loop cycles")
         rusage = session.command("rusage all")
     finally:
         session.close()
