@@ -1,9 +1,12 @@
 """Near-lock loop benches: lock, active, loop_temp and supply."""
 
 import argparse
+import dataclasses
 import math
+import multiprocessing
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -412,20 +415,57 @@ def tag(temp):
     return f"t{temp:+.0f}_".replace("+", "p").replace("-", "m")
 
 
+def near_lock_apart(conditions, name, threshold_ppm):
+    """One near-lock run in a subfolder of its own; returns (result or None, its CPU by run, error text or None)."""
+    folder = conditions.folder / name
+    folder.mkdir(exist_ok=True)
+    spice.CPU.clear()
+    try:
+        return near_lock(dataclasses.replace(conditions, folder=folder), name, threshold_ppm), dict(spice.CPU), None
+    except (spice.SimulationError, meter.MeterError, BenchError) as error:
+        return None, dict(spice.CPU), str(error)
+
+
+def side_by_side(runs):
+    """Near-lock runs at once, one process and one single-threaded ngspice each, each in its own subfolder.
+
+    runs holds (conditions, name, threshold_ppm). Every run is waited for, its CPU is added to
+    this process's account, and the results come back in order as (result or None, error or None).
+    """
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(len(runs), mp_context=context) as pool:
+        futures = [pool.submit(near_lock_apart, *run) for run in runs]
+        outcomes = [future.result() for future in futures]
+    for _, cpu, _ in outcomes:
+        for key, value in cpu.items():
+            spice.CPU[key] = spice.CPU.get(key, 0.0) + value
+    return [(result, error) for result, _, error in outcomes]
+
+
+def first_error(outcomes):
+    """Raise with every run's error once the runs that worked have been reported."""
+    errors = [error for _, error in outcomes if error]
+    if errors:
+        raise BenchError("; ".join(errors))
+
+
 def bench_loop_temp(conditions):
     temperatures = (-40.0, 27.0, 125.0)
-    products = []
-    for temp in temperatures:
-        result = near_lock(conditions.at(temp=temp), f"loop_{tag(temp)[:-1]}", THRESHOLD_PPM["loop_temp"])
-        products.append(report(result, tag(temp)))
+    outcomes = side_by_side([(conditions.at(temp=temp), f"loop_{tag(temp)[:-1]}", THRESHOLD_PPM["loop_temp"])
+                             for temp in temperatures])
+    products = [report(result, tag(temp)) for temp, (result, _) in zip(temperatures, outcomes) if result]
+    first_error(outcomes)
     print(f"loop_error_ppm = {line_error_ppm(temperatures, products):.6g}")
 
 
 def bench_supply(conditions):
-    low = near_lock(conditions.at(vdd=1.08), "supply_low", THRESHOLD_PPM["supply"])
-    report(low, "low_")
-    high = near_lock(conditions.at(vdd=1.32), "supply_high", THRESHOLD_PPM["supply"])
-    report(high, "high_")
+    ends = (("low", 1.08), ("high", 1.32))
+    outcomes = side_by_side([(conditions.at(vdd=vdd), f"supply_{end}", THRESHOLD_PPM["supply"]) for end, vdd in ends])
+    for (end, _), (result, _) in zip(ends, outcomes):
+        if result:
+            report(result, f"{end}_")
+    first_error(outcomes)
+    (low, _), (high, _) = outcomes
     print(f"supply_ppm = {supply_change_ppm(low['frequency'], high['frequency']):.6g}")
 
 

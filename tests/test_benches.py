@@ -230,3 +230,38 @@ def test_node_a_preset_refuses_impossible_inputs():
         loop.node_a_preset(0.6, 0.5, 2e-5, 1e-8)
     with pytest.raises(loop.BenchError):
         loop.node_a_preset(0.6, 1.2, 2e-5, -1e-8)
+
+
+# near-lock runs side by side
+
+def fake_near_lock(conditions, name, threshold_ppm):
+    """Stands in for a near-lock run: writes in its folder, books CPU, fails for a name with 'bad'."""
+    (conditions.folder / "vco_taps.txt").write_text(name)
+    loop.spice.CPU[f"{name}_vco"] = 1.5
+    if "bad" in name:
+        raise loop.BenchError(f"{name}: not settled")
+    return {"name": name, "folder": str(conditions.folder), "threshold": threshold_ppm}
+
+
+def test_side_by_side_keeps_order_folders_and_cpu(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "near_lock", fake_near_lock)
+    monkeypatch.setattr(loop.spice, "CPU", {"before": 2.0})
+    base = loop.spice.Conditions("tt", "tt", 1.2, 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    outcomes = loop.side_by_side([(base, "first", 5.0), (base, "second", 10.0)])
+    assert [result["name"] for result, _ in outcomes] == ["first", "second"]
+    assert [result["threshold"] for result, _ in outcomes] == [5.0, 10.0]
+    assert (tmp_path / "first" / "vco_taps.txt").read_text() == "first"
+    assert (tmp_path / "second" / "vco_taps.txt").read_text() == "second"
+    assert loop.spice.CPU == {"before": 2.0, "first_vco": 1.5, "second_vco": 1.5}
+
+
+def test_side_by_side_reports_a_failed_run_and_keeps_the_other(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "near_lock", fake_near_lock)
+    base = loop.spice.Conditions("tt", "tt", 1.2, 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    for names in (("good", "bad"), ("bad", "good")):
+        outcomes = loop.side_by_side([(base, names[0], 5.0), (base, names[1], 5.0)])
+        failed = names.index("bad")
+        assert outcomes[failed] == (None, "bad: not settled")
+        assert outcomes[1 - failed][0]["name"] == "good" and outcomes[1 - failed][1] is None
+        with pytest.raises(loop.BenchError, match="bad: not settled"):
+            loop.first_error(outcomes)
