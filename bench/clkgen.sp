@@ -57,6 +57,7 @@ XWOUT FOUT 0 cparasitic c=50f
 
 * The default chgtol of 10 fC hides the logic nodes from the truncation-error control, and a
 * step across a latch write can then run away in the kit's MOS model, which has no voltage limiting.
+* The 2 ns maximum step of every loop run keeps such a step short (with 20 ns the run at ss_cold stopped).
 .option method=gear reltol=1e-4 chgtol=1e-16
 .control
 save v(vddd) v(pd) v(ph1) v(ph2) v(chop) v(chopb) i(vsensed)
@@ -69,19 +70,19 @@ while $run <= 3
   if $run = 1
     alterparam duty=0.47
     reset
-    tran 1n 7.6u 0 20n uic
+    tran 1n 7.6u 0 2n uic
     let cycles = 7
   end
   if $run = 2
     alterparam duty=0.53
     reset
-    tran 1n 7.6u 0 20n uic
+    tran 1n 7.6u 0 2n uic
     let cycles = 7
   end
   if $run = 3
     alterparam duty=0.5
     reset
-    tran 1n 21u 0 20n uic
+    tran 1n 21u 0 2n uic
     let cycles = 26
   end
   rusage traniter tranpoints trantime
