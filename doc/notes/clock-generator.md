@@ -45,7 +45,7 @@ The clkgen bench loads PH1 and PH2 with navset_bridge and CHOP and CHOPB with na
 
 PH2 is 0.07 to 0.13 ns wider than 4T/9 over the three corners, which is a few ppm of bridge balance.
 
-The whole bench takes 139, 142 and 128 CPU-s at tt, ss_cold and ff_hot. Its nominal run of 21 µs takes 36 313 time points (1 730 per µs) and 85 CPU-s at tt. The clock generator alone with the same taps takes 1 310 time points and 1.3 CPU-s per µs at tt.
+The whole bench takes 189, 190 and 176 s of transient analysis time at tt, ss_cold and ff_hot (ngspice's own figures in run.log, single runs of signoff sim clkgen with the 2 ns maximum step and the wire loads). Its nominal run of 21 µs takes 44 573 time points (2 120 per µs) and 115 s at tt. A first version of the bench with a 20 ns maximum step took 139, 142 and 128 CPU-s, and once the wire loads were added it stopped with "timestep too small" at ss_cold in the sign-off run; the bench now takes the 2 ns step of the loop runs. The clock generator alone with the same taps takes 1 310 time points and 1.3 CPU-s per µs at tt.
 
 ## Failures met
 
