@@ -15,3 +15,7 @@ The loop holds an odd ring, cross-coupled latches and several high-impedance ana
 ## Fix
 
 Every whole-loop run starts from a power-up transient with uic, so no operating point is needed. The bench rails ramp from 0 to the corner's supply in 1 µs (bench/fixture.spice), and in 10 ns for near-lock runs. Near-lock runs keep PD low and preset the filter outputs and node A with .ic, on the inner nodes of the cap_cmim arrays too (navset/loop.py). A 3 µs check at tt then kept VOP − VON at −0.054 V against a preset of −0.056 V. All loop runs use reltol 1e-5, which the frequency meter needs anyway, and with which the same runs complete. In power-down the VCO holds its even stages low and its odd stages high, so that the ring starts from a clean edge on release.
+
+## Later: what replaced these fixes
+
+Two of the fixes above have since been replaced. Near-lock runs no longer start with uic: the rhigh model keeps its end capacitance behind inner nodes that uic starts at 0 V, where an .ic on the outer node does not reach, so every near-lock run now starts from an operating point with the slow nodes held by .ic (navset/loop.py; the note "Bridge balance and the sharing switch's park", under "uic and the rhigh model's inner nodes"). reltol 1e-5 was replaced by reltol 1e-4 with chgtol 1e-16 C and a 2 ns maximum step, after the cause of the time-step failures was found in the kit's MOS model (the notes "Time-step collapse at the clock generator" and "Cost of the transistor loop in ngspice").
