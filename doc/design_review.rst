@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of NAVSET was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it. A second review of the plan added four cases. Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Figures name the run that made them, and all of them come from the schematic (no layout exists yet).
+The plan of NAVSET was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it. A second review of the plan added four cases, a review of the first build added eight (B1 to B8), and a review of the revised plan five more (R1 to R5). Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every figure comes from the schematic (no layout exists yet) and names the run that made it. "CI" means the sign-off run of signoff/navset.toml that .ci/run makes, whose figures the README lists.
 
 Findings of the first review
 ----------------------------
@@ -18,8 +18,8 @@ Findings of the first review
    * - 1
      - Loop gain spread. With a weak-inversion pair on a fixed bias current and Kv following 1/(VDDA − VGS), K reached 47 000 s⁻¹ at ss_cold with IBIAS +20 % (36 to 40° of margin) and fell to 19 700 s⁻¹ at ff_hot, where wake-up and the 600 µs wait failed.
      - blocks loop_stability, wakeup_time, wait_settling
-     - Filter Gm set by rhigh degeneration, VCO Kv by an rhigh ratio, Co of cap_cmim, so K follows f.
-     - Still open. filter_ac (schematic) gives Gm of 3.27, 2.59 and 4.13 µS at tt, ss_cold and ff_hot, so Gm·Rs moves from −25 % to +15 % of its typical value, because 1/gm of the pair is about 70 % of 1/Gm within the filter's current. The VCO's Kv is 1.19 /V at tt (VCO run alone, reltol 1e-4), and has not been measured at the other corners. K/f therefore does not yet stay within ±20 %, and the model bench that computes the margin is not built.
+     - Filter Gm set by rhigh degeneration behind a two-stage Widlar tail, VCO Kv by an rhigh ratio, Co of cap_cmim, so K follows f.
+     - Fixed, see B5. The loop_gain bench gives K/(f/16) at IBIAS 0.8, 1.0 and 1.2 µA at every corner (row loop_gain_spread, at most 20 %). The model bench that computes the margin with its own loop is not built.
    * - 2
      - VALID rose after the 1.6 ms read, because the gate opened on a FOUT edge and then counted a fixed 50 000 cycles.
      - blocks the read-out timing
@@ -28,28 +28,28 @@ Findings of the first review
    * - 3
      - No switch met the leakage budget at node A: at ff, 1.32 V, 125 °C a plain switch leaks 0.15 to 7.5 nA, up to 3 660 ppm of loop error.
      - blocks loop_error
-     - T-switches whose middle node is parked at the bridge head while open.
-     - Fixed. The bridge_dc bench at ff_hot holds each phase and reports 0.0009 pA of average current out of node A (schematic), against 80 pA. The project row bridge_leakage keeps this case.
+     - T-switches, NMOS only on node A, C held empty whenever PH2 is low, and the sharing switch's middle node parked on a copy of VB.
+     - Fixed. bridge_dc sums every terminal current into node A with each phase held and reads −63.9 pA at ff_hot against 80 pA (row bridge_leakage). The first build's 0.0009 pA counted channel current only and was wrong.
    * - 4
      - The VCO steering did not cover the free-running tolerance at ss, −40 °C, 1.08 V, so the filter railed and the loop opened.
      - blocks lock at the slow, cold crossing
-     - Ring stages loaded with cap_cmim and a centre current proportional to VDDA/Rv, so the free-running frequency follows 1/(Rs·C); steering of ±30 %.
-     - Still open. The VCO run alone (schematic, zero control, ideal IBV) gave 0.992, 0.818 and 0.965 of 2/(Rs·C) at tt, ss_cold and ff_hot with the first stage loads, which were then reduced to centre the slow, cold corner in the steering range. The full sweep over −40 and 125 °C and 1.08 and 1.32 V has not been run, and the lock and supply benches, which print the steering used (steering_pct), run outside CI.
+     - Ring stages loaded with cap_cmim and a centre current proportional to VB/Rv, so the free-running frequency follows 1/(Rs·C); steering of ±30 %.
+     - Still open. The lock bench locks at all three corners in CI and prints the steering used (steering_pct). The ±10 % tracking sweep over −40 and 125 °C and both supply ends is not built and stands in the pending list (vco_tracking).
    * - 5
      - The rhigh 1/f noise was 16 to 21 ppm in a 1 ms count with 0.5 µm units, not 3 ppm.
      - risks the resolution row
      - Bridge units 3 µm wide.
-     - The units are 3 µm wide (circuit/navset_bridge.spice). The resolution bench with its .noise check of one unit is not built yet and stands in signoff/pending.
+     - The units are 3 µm wide. The resolution bench with its .noise check of one unit is not built yet and stands in the pending list.
    * - 6
      - Near-lock benches were too short to settle, and at a settling length CI ran far over 30 minutes.
      - blocks the CI target
-     - Start within 0.2 % from a VCO-only run, settle, and fail unless the last two chopper-period averages agree within 5 ppm. CPU time per loop cycle measured and recorded.
-     - Still open. Each near-lock bench starts from a two-point VCO run, raises an error unless its last two chopper-period averages agree within 5 ppm (navset/loop.py, with its arithmetic in tests/test_benches.py), and prints its CPU time (cpu_s). The measured cost, 35 to 47 CPU-seconds per loop cycle, puts these benches far outside the CI budget, so they run in long/navset.toml (doc/notes/loop-simulation-cost.md).
+     - Starts found inside the bench run, settle check of three chopper periods, CPU per loop cycle measured, see B1 and B7.
+     - Fixed. Every loop bench runs in CI (signoff/navset.toml) and prints its cycles and CPU.
    * - 7
      - The on-resistance of the charge-sharing switch was missing from the loop error (0.116·Ron/Rs, −150 ppm of loop error with a transmission gate at ss, 1.08 V, −40 °C).
      - costs margin
      - Ron at most 3 kΩ at ss, 1.08 V, −40 °C, and the term in the model.
-     - Still open. bridge_dc gives 14.8 kΩ for the T-switch path at ss_cold and 3.5 kΩ at ff_hot (schematic), so the project row sharing_ron is pending. A bridge run alone with ideal clocks and 2 ns of non-overlap at tt balanced at f·Rs·C = 1.000541, against 306 ppm for the Cf = 16C term alone. The run of the bridge against the model's zero-Ron value waits for the model.
+     - Still open. bridge_dc gives 15.5 kΩ at ss_cold (row sharing_ron, pending). Its temperature dependence is inside the bridge-alone balance's line deviation, −66 ppm at tt (bridge_balance).
    * - 8
      - CODE_LOOP wrapped at 11 bits when the loop rails high.
      - minor
@@ -71,20 +71,111 @@ Cases of the second review
    * - 1
      - The bridge phases took their widths from the ring's duty cycle, and C samples node A on its ramp, so a 12 ns change of PH2 width between supplies would move f by about 550 ppm.
      - blocks supply_sensitivity
-     - The ring runs at 2f and a flip-flop divides it by two before the non-overlap generator, so each phase lasts one ring period whatever the ring's duty cycle.
-     - Fixed by construction in navset_vco (ring at 2/(Rs·C)) and navset_clkgen (a flip-flop divides by two). The supply bench that shows its effect runs outside CI and has no figure yet. Phase width in the model comes with the model.
+     - The ring runs at f, and its phases are windows between rising edges of its taps, which are exactly T/9 apart whatever the stages' asymmetry.
+     - Fixed. The clkgen bench gives PH2 widths of 0.44458, 0.44464 and 0.44455 of the period at tt, ss_cold and ff_hot (4/9 = 0.44444), and a change of at most 0.006 ns over tap duties of 0.47 to 0.53. The supply bench prints the frequency change at every corner in CI.
    * - 2
      - If CLK_REF stops while EN is low, a synchronous sequencer never powers the core down and later shows the old code as valid.
      - blocks the power-down row in use
      - EN low resets the sequencer asynchronously (PD = 1, PRE = 0, VALID = 0); only the release is synchronised.
-     - Not built yet. The rule is in doc/sequencer.md and the stopped-clock case stands in signoff/pending.
+     - Not built yet. The rule is in doc/sequencer.md and the stopped-clock case stands in the pending list.
    * - 3
      - IBIAS could keep flowing in power-down, and the power-down row measured VDDA only.
      - blocks powerdown_current
      - PD opens the IBIAS path with a PMOS series switch, so the pin rises to the reference's rail. The powerdown bench keeps its reference on and adds the pin current to analog_current_ua.
-     - Fixed. The powerdown bench at ff_hot keeps the reference on, reads 0.0026 µA into the IBIAS pin with the pin at 1.320 V, and reports 0.143 µA in all against 1 µA (schematic). The planted fault tests/faults/bridge_header_always_on.patch raises it to 2.39 µA, and the row catches it.
+     - Fixed. powerdown at ff_hot in CI, and the planted fault tests/faults/bridge_header_always_on.patch, which the row catches.
    * - 4
      - Rows with only an upper limit passed any negative error, because their figures were signed.
      - blocks supply_sensitivity, model_agreement, wait_settling
      - supply_ppm, model_error_ppm and wait_error_ppm are magnitudes, the largest over their runs.
-     - Fixed for supply_ppm, which navset/loop.py computes as the largest magnitude, tested with a negative change larger than the positive one in both orders. model_error_ppm and wait_error_ppm come with the model, and their rule stands in signoff/pending.
+     - Fixed for supply_ppm (tests/test_benches.py). model_error_ppm and wait_error_ppm come with the model.
+
+Cases of the review of the first build
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - B1
+     - The whole loop cost 31.5 to 47 CPU-s per loop cycle, so the loop rows' benches sat outside CI and lock_typical had never been shown.
+     - blocks every loop row in CI
+     - Ring at f with tap windows, a hand-written static clock generator of 72 MOS, series rhigh chains as one instance each, a filter of 55 MOS, starts found inside each bench run, settings chosen from measured runs (gear, reltol 1e-4, chgtol 1e-16 C, 2 ns maximum step). Every loop bench is in signoff/navset.toml.
+     - Fixed. The lock bench at tt prints cpu_per_cycle_s (7.0 to 7.8 CPU-s in the dev runs, the CI figure in the README) with 1 300 to 1 500 time points per loop cycle, for 238 MOS and 18 rhigh in the loop.
+   * - B2
+     - The VCO, bias and clock generator stopped with "timestep too small" at node vdda at reltol 1e-4 and 2e-5.
+     - costs CPU, risks a stop at another corner
+     - The Newton iterates of the clock generator's nodes ran away to NaN in a step that held a whole tap edge, because the kit's MOS model has no voltage limiting and the default chgtol hid the logic nodes from the truncation-error control; ngspice then retried every shorter step from NaN. Every run now takes chgtol = 1e-16 C and a 2 ns maximum step (see the note on time-step collapse).
+     - Fixed. The same VCO, bias and clock generator run completes at reltol 1e-4 and 2e-5, and ten bridge-alone balance runs from −40 to 125 °C complete where two of ten stopped with chgtol alone.
+   * - B3
+     - The sharing T-switch's middle node was parked at the bridge head and returned C_mid·(TOP − VA) to node A at every PH2.
+     - costs loop_error and supply margin
+     - Measured with bridge-alone balance runs. The park at the head returned about 6 000 ppm of charge and its PMOS leaked 275 pA into node A at ff_hot, so the middle node is parked on its own copy of VB, never on node B.
+     - bridge_balance at tt: −66 ppm from the line through −40 and 125 °C and +45 ppm from 1.08 to 1.32 V (rows balance_line and balance_supply). bridge_dc at ff_hot: 0.85 pA out of node B (row node_b_leakage).
+   * - B4
+     - The filter's DC gain was 65.5 dB at ff_hot, 0.3 µV per ppm at the loop's input, so 0.1 V of control cost 105 ppm.
+     - costs loop_error margin
+     - Loads of W/L 4 with source resistors, a PMOS cascode bias that follows the load gates, cascode wells tied to their sources.
+     - Fixed. filter_ac gives 83.0 dB at its lowest, at ss and 125 °C, and at least 83.8 dB at every corner at −40 and 125 °C (row filter_dc_gain).
+   * - B5
+     - With Gm = 3.27 µS, Kv = 1.19 /V and Co = 44 pF, 1/K was about 28 loop cycles, and Gm moved −21 % to +26 % over the corners.
+     - costs CPU and wake-up time
+     - Gm·Rs held within −9.8 to +4.5 % over the corners and IBIAS ±20 % by a two-stage Widlar tail, and Co resized to 32 units from the measured Gm·Rs and Kv.
+     - loop_gain at tt: K/(f/16) = 0.980, 0.998 and 1.009 at IBIAS 0.8, 1.0 and 1.2 µA, 62.6° from the loop-gain arithmetic (integrator, node A pole of 8.5 cycles, half a cycle of sampling delay). Every corner in CI, row loop_gain_spread.
+   * - B6
+     - filter_ac held the CMFB load gate of one filter copy with an ideal controlled source, and its operating point converged only by the transient fallback.
+     - weakens the stability evidence
+     - Middlebrook's double injection through the filter's own zero-valued probe sources at the CMFB output (a short and an open in layout), two copies with their own supplies, from a plain operating point.
+     - Fixed. filter_ac at every corner (row cmfb_stability), 73 to 85° over the corners at −40, 27 and 125 °C.
+   * - B7
+     - The shortened near-lock run started 0.6 % above 1/(Rs·C) and dipped to 0.988 before it recovered, because only Co, Cf and node A were preset.
+     - costs CPU and honesty of the start
+     - The start is found inside each bench run: a bridge-alone balance at two frequencies, a VCO-alone sweep, an operating point of bias, filter and VCO at that control for every slow node, and a trial chopper period of the loop that times the first edge, reads the loop's own VB and corrects the control. Node A is preset so that it reaches the bridge's steady value at the first TAPA rise.
+     - The near-lock runs at tt (dev runs of the loop_temp settings) started 19, −39 and −238 ppm from their final frequency at 27, −40 and 125 °C and settled to 5 ppm in 73 to 81 loop cycles. Each bench prints first_ppm, cycles and its CPU.
+   * - B8
+     - The main job (make lock) ran for more than an hour.
+     - blocks a new user
+     - As B1 and B7.
+     - make lock runs the lock bench at tt in about 6 CPU-minutes (331 CPU-s in a dev run of signoff sim).
+
+Cases of the review of the revised plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - R1
+     - Parking the T-switch's middle node on node B draws the outer switches' leakage out of node B, so VB falls 3 to 10 mV at 125 °C.
+     - blocks loop_error, lock, supply
+     - The middle node is parked on its own divider's copy of VB.
+     - bridge_dc at ff_hot: 0.85 pA out of node B against 80 pA (row node_b_leakage).
+   * - R2
+     - A two-average settle check stops on the overshoot.
+     - costs loop_error and supply margin
+     - Three chopper-period averages within the threshold, and not before 17·ln(1.4·e0/threshold) loop cycles, with e0 the larger of the first period's distance from the final and from the bench's own target, so a run that starts on a plateau waits too. Each supply end is its own near-lock run.
+     - navset/loop.py, tests/test_benches.py (settle_state). Every near-lock bench prints first_ppm, spread_ppm and cycles.
+   * - R3
+     - At 54 ms per kit device per loop cycle, 12 s allowed about 220 devices, and the first build already held 171 MOS and 37 rhigh.
+     - blocks the CI budget
+     - 238 MOS and 18 rhigh in the loop: series rhigh chains as one instance, a ring at f, a 72-MOS clock generator. The devices cost less than the plan's 54 ms each, because the loop takes about 1 400 time points per cycle at reltol 1e-4.
+     - The lock bench prints cpu_per_cycle_s and timepoints_per_cycle, and the README gives the CI wall time.
+   * - R4
+     - Sixty MOS cannot hold the clock generator's flip-flops, which must be static.
+     - costs the budget
+     - A synchronous counter of static two-phase latches written by PH1 and PH2, 72 MOS in all.
+     - tests/test_clkgen.py fails above 90 MOS. The clkgen bench at every corner (rows chopper_gap and nonoverlap).
+   * - R5
+     - Co was sized for Kv = 1.2 /V while the measured Kv spanned 1.16 to 1.69 /V.
+     - minor
+     - Co sized from the measured Gm·Rs (5.36) and Kv (1.3 /V): 32 units, Ceff 33.75 units of C.
+     - loop_gain at every corner in CI.

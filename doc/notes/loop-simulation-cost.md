@@ -1,23 +1,51 @@
 # Cost of the transistor loop in ngspice
 
-## Failure
+## First build
 
-The plan costed the near-lock benches at about 6 000 loop cycles for the whole sign-off and expected CI to fit in 30 minutes. The first runs of the whole loop showed that one loop cycle costs far more CPU than that allows.
+The first whole loop held about 540 elements, with a standard-cell clock generator of about 210 MOS, a ring at 2f and sixteen separate rhigh units in the bridge. It cost 31.5 to 47 CPU-s per loop cycle at reltol 1e-5, so a near-lock run took one to two CPU-hours and the loop benches ran outside CI.
 
-| Run (schematic, tt, 1.2 V, 27 °C, method=gear) | Elements | Timepoints | CPU |
+| Run (schematic, tt, first build, reltol 1e-5) | CPU |
+|---|---|
+| Clock generator alone, 1.5 MHz clock | 12.8 s per loop cycle |
+| VCO alone | 4.8 s per loop cycle |
+| VCO, bias and clock generator from power-up | about 35 s per loop cycle |
+| Whole loop | 47 s per loop cycle |
+
+## Where the time goes
+
+Every kit device is evaluated at every Newton iteration, whether it switches or not. The kit's PSP model costs 4 to 7 µs per device and iteration here and an rhigh about a third of that. The loop now holds 238 MOS and 18 rhigh:
+
+| Block | MOS | rhigh | cap_cmim |
 |---|---|---|---|
-| Bridge alone with ideal clocks, reltol 1e-5 | 45 | 590 per loop cycle | 0.47 s per loop cycle |
-| Clock generator alone (first cut, 16 delay cells), reltol 1e-5 | about 300 MOS | 920 per µs | 8.7 s per µs |
-| Clock generator alone (two delay cells a side), reltol 1e-4 | about 240 MOS | 660 per µs | 8.6 s per µs |
-| Clock generator alone (two delay cells a side), reltol 1e-5, ideal 1.5 MHz clock | about 210 MOS | 1 180 per µs | 9.6 s per µs, about 12.8 s per loop cycle |
-| Lean VCO alone, reltol 1e-5, 5 µs from power-up | 93 | 1 000 per µs | 3.6 s per µs, about 4.8 s per loop cycle |
-| VCO, bias and clock generator, reltol 1e-5, 6 µs from power-up | about 330 | 1 400 per µs | 26 s per µs of run, about 35 s per loop cycle |
-| Whole loop (first-cut VCO), reltol 1e-5, 13 µs | about 540 | 1 760 per µs | 47 s per loop cycle |
+| navset_bias | 7 | 0 | 0 |
+| navset_bridge | 26 | 5 | 17 |
+| navset_filter | 55 | 11 | 40 |
+| navset_vco | 78 | 2 | 10 |
+| navset_clkgen | 72 | 0 | 0 |
 
-## Cause
+The cuts that got there are a hand-written clock generator (72 MOS instead of about 210), series rhigh chains as one instance each (LVS merges series resistors, and the model's mismatch and noise scale with area), and a filter of 55 MOS. The ring runs at f, but that saved fewer time points than expected: the ring's slow ramps, not the number of its edges, set the step.
 
-Every device is evaluated at every Newton iteration, whether or not it switches, and the kit's PSP and r3_cmc models run as OSDI code at about 10 µs per device and iteration here. The standard-cell clock generator alone holds about 200 transistors in its four flip-flops and delay cells, and it is the largest single cost, about 2.5 times the lean VCO. At reltol 1e-5 the ring and the clock logic keep the time step near 0.7 ns throughout the cycle, so each loop cycle takes about 2 000 timepoints of about four iterations each.
+## Settings
 
-## Consequence and fix
+Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step (navset.spice). chgtol and the step limit mend the time-step collapse described in the note on time-step collapse at the clock generator. reltol was chosen from a comparison of the same near-lock run at tt, 27 °C, with the settle threshold of loop_temp (5 ppm), the balance, VCO sweep and trial runs at the same reltol (dev runs of navset.loop.near_lock, schematic):
 
-A near-lock run of about 100 loop cycles therefore costs more than an hour of CPU, and the wake-up run at ff_hot (670 cycles) about eight hours. The whole-loop benches (lock, active, loop_temp, supply, wakeup) are kept in long/navset.toml and run by `make long`, outside CI, and their rows stand in signoff/pending with this reason. The first steps taken were a lean VCO (93 elements instead of 163) and a clock generator without the chopper's delay chain. What remains to be done is a larger cut: fewer devices in the filter and the clock generator, and near-lock starts that need fewer settling cycles.
+| reltol | f·Rs·C at lock | Loop cycles | Time points per loop cycle | CPU per loop cycle |
+|---|---|---|---|---|
+| 1e-4 | 1.0022850 | 73 | 1 513 | 7.0 s |
+| 1e-6 | 1.0022819 | 81 | 5 102 | 20.8 s |
+
+The two agree within 3.1 ppm, inside the 5 ppm that the comparison allows, so the benches run at reltol 1e-4. The bridge-alone balance alone gives 1.0023447, 1.0023451 and 1.0023452 at reltol 1e-4, 1e-5 and 1e-6.
+
+## Cost of a near-lock run
+
+A near-lock run at tt and 27 °C, to the 5 ppm threshold, took 665 CPU-s in the same dev run:
+
+| Step | CPU |
+|---|---|
+| Rs and C of the kit, two bridge-alone balance runs of eight cycles | 48 s |
+| Operating points of bias, filter and VCO | 2.5 s |
+| VCO sweep at three controls | 30 s |
+| Trial runs of the loop (the first edge, then one chopper period) | 70 s |
+| Loop from near lock, 73 cycles | 513 s |
+
+The CPU of one loop cycle grows by up to half when eight runs share the machine, as in CI. The README gives each bench's CPU from the CI run.
