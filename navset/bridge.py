@@ -370,14 +370,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m navset.bridge",
                                      description="Balance of the bridge and clock generator over temperature and supply.")
     parser.parse_args(argv)
-    try:
-        bench_balance(spice.Conditions.from_environment())
-    except (spice.SimulationError, meter.MeterError, BridgeError, loop.BenchError, ValueError) as error:
-        print(f"bridge_balance: {error}", file=sys.stderr)
-        return 1
-    finally:
-        print(f"cpu_s = {sum(spice.CPU.values()):.4g}")
-    return 0
+    return spice.bench_main("bridge_balance", bench_balance, (meter.MeterError, BridgeError, loop.BenchError, ValueError))
 
 
 if __name__ == "__main__":

@@ -126,15 +126,7 @@ def bench_loop_gain(conditions):
 
 
 def main():
-    try:
-        conditions = spice.Conditions.from_environment()
-        bench_loop_gain(conditions)
-    except (spice.SimulationError, meter.MeterError, loop.BenchError, GainError) as error:
-        print(f"loop_gain: {error}", file=sys.stderr)
-        return 1
-    finally:
-        print(f"cpu_s = {sum(spice.CPU.values()):.4g}")
-    return 0
+    return spice.bench_main("loop_gain", bench_loop_gain, (meter.MeterError, loop.BenchError, GainError))
 
 
 if __name__ == "__main__":

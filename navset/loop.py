@@ -476,15 +476,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m navset.loop", description="Near-lock NAVSET loop benches.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     arguments = parser.parse_args(argv)
-    try:
-        conditions = spice.Conditions.from_environment()
-        BENCHES[arguments.bench](conditions)
-    except (spice.SimulationError, meter.MeterError, BenchError) as error:
-        print(f"{arguments.bench}: {error}", file=sys.stderr)
-        return 1
-    finally:
-        print(f"cpu_s = {sum(spice.CPU.values()):.4g}")
-    return 0
+    return spice.bench_main(arguments.bench, BENCHES[arguments.bench], (meter.MeterError, BenchError))
 
 
 if __name__ == "__main__":

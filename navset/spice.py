@@ -159,6 +159,18 @@ def run(conditions, name, body, title=None):
     return values(output)
 
 
+def bench_main(name, bench, errors=()):
+    """Run a command bench at the corner that signoff hands over and print its CPU; 1 if it can't give its figures."""
+    try:
+        bench(Conditions.from_environment())
+    except (SimulationError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        print(f"cpu_s = {sum(CPU.values()):.4g}")
+    return 0
+
+
 class Session:
     """An interactive ngspice run that the bench can stop, read and resume.
 

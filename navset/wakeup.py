@@ -71,15 +71,7 @@ def bench_wakeup(conditions):
 
 
 def main():
-    try:
-        conditions = spice.Conditions.from_environment()
-        bench_wakeup(conditions)
-    except (spice.SimulationError, meter.MeterError, loop.BenchError) as error:
-        print(f"wakeup: {error}", file=sys.stderr)
-        return 1
-    finally:
-        print(f"cpu_s = {sum(spice.CPU.values()):.4g}")
-    return 0
+    return spice.bench_main("wakeup", bench_wakeup, (meter.MeterError, loop.BenchError))
 
 
 if __name__ == "__main__":

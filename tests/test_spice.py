@@ -65,3 +65,50 @@ def test_session_fails_on_an_ngspice_error(tmp_path):
     session = spice.Session(conditions(tmp_path), "broken", "V1 in 0 1\nR1 in out 1k\nC1 out 0 1n\n")
     with pytest.raises(spice.SimulationError):
         session.command("no_such_command_here")
+
+
+# command bench entry
+
+class Refused(RuntimeError):
+    pass
+
+
+def signoff_environment(monkeypatch, tmp_path):
+    for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("VDD", "1.2"), ("TEMP", "27"), ("HEADER", "h"),
+                        ("NETLIST", "n"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+def test_bench_main_runs_the_bench_and_prints_its_cpu(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(spice, "CPU", {"a": 1.25, "b": 2.0})
+    seen = []
+    assert spice.bench_main("demo", lambda conditions: seen.append(conditions.folder)) == 0
+    assert seen == [tmp_path]
+    assert capsys.readouterr().out == "cpu_s = 3.25\n"
+
+
+def test_bench_main_fails_on_a_bench_error_and_still_prints_cpu(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(spice, "CPU", {"a": 4.0})
+
+    def bench(conditions):
+        raise Refused("no figure")
+    assert spice.bench_main("demo", bench, (Refused,)) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "cpu_s = 4\n" and "demo: no figure" in printed.err
+
+
+def test_bench_main_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert spice.bench_main("demo", lambda conditions: None) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_bench_main_lets_an_unexpected_error_through(tmp_path, monkeypatch):
+    signoff_environment(monkeypatch, tmp_path)
+
+    def bench(conditions):
+        raise Refused("not a bench error here")
+    with pytest.raises(Refused):
+        spice.bench_main("demo", bench)
