@@ -105,7 +105,7 @@ Cases of the review of the first build
      - The whole loop cost 31.5 to 47 CPU-s per loop cycle, so the loop rows' benches sat outside CI and lock_typical had never been shown.
      - blocks every loop row in CI
      - Ring at f with tap windows, a hand-written static clock generator of 72 MOS, series rhigh chains as one instance each, a filter of 55 MOS, starts found inside each bench run, settings chosen from measured runs (gear, reltol 1e-4, chgtol 1e-16 C, 2 ns maximum step). Every loop bench is in signoff/navset.toml.
-     - Fixed. The lock bench at tt prints cpu_per_cycle_s (7.0 to 7.8 CPU-s in the dev runs, the CI figure in the README) with 1 300 to 1 500 time points per loop cycle, for 238 MOS and 18 rhigh in the loop.
+     - Fixed. The lock bench at tt prints cpu_per_cycle_s: 8.33 CPU-s with 1 521 time points per loop cycle in the clean-clone CI run, with eight benches sharing the machine (7.0 CPU-s in a dev run alone), for 238 MOS and 18 rhigh in the loop. The whole CI run took 54 minutes on 8 cores, and every loop bench runs in it at its rows' corners.
    * - B2
      - The VCO, bias and clock generator stopped with "timestep too small" at node vdda at reltol 1e-4 and 2e-5.
      - costs CPU, risks a stop at another corner
@@ -135,12 +135,12 @@ Cases of the review of the first build
      - The shortened near-lock run started 0.6 % above 1/(Rs·C) and dipped to 0.988 before it recovered, because only Co, Cf and node A were preset.
      - costs CPU and honesty of the start
      - The start is found inside each bench run: a bridge-alone balance at two frequencies, a VCO-alone sweep, an operating point of bias, filter and VCO at that control for every slow node, and a trial chopper period of the loop that times the first edge, reads the loop's own VB and corrects the control. Node A is preset so that it reaches the bridge's steady value at the first TAPA rise.
-     - The near-lock runs at tt (dev runs of the loop_temp settings) started 19, −39 and −238 ppm from their final frequency at 27, −40 and 125 °C and settled to 5 ppm in 73 to 81 loop cycles. Each bench prints first_ppm, cycles and its CPU.
+     - Partly met. In the clean-clone CI run loop_temp at tt started +21, −37 and −235 ppm from its final frequency at 27, −40 and 125 °C and settled to 5 ppm in 81, 73 and 81 loop cycles. Over all 25 near-lock runs of that run, 18 started within 74 ppm and 7 further than 100 ppm, six of them at 125 °C at tt and ss, where the whole loop locks 220 to 440 ppm away from the bridge-alone balance (pending row near_lock_start, the note on the near-lock start). Every run settled within 97 loop cycles. Each bench prints start_ppm, first_ppm, cycles and its CPU.
    * - B8
      - The main job (make lock) ran for more than an hour.
      - blocks a new user
      - As B1 and B7.
-     - make lock runs the lock bench at tt in about 6 CPU-minutes (331 CPU-s in a dev run of signoff sim).
+     - Fixed. make lock ran the lock bench at tt in 10.1 minutes (606 CPU-s) on this machine after the clean-clone CI run, within the 20 minutes allowed.
 
 Cases of the review of the revised plan
 ---------------------------------------

@@ -3,27 +3,28 @@
 NAVSET is a die-temperature sensor hard macro for a power-management chip on IHP SG13G2. A frequency-locked loop drives a ring oscillator until its loop frequency f equals 1/(Rs·C), where Rs is an rhigh resistor (TC1 −2300 ppm/K) and C a 1 pF cap_cmim capacitor. The loop runs near 750 kHz at 27 °C and rises about 0.23 %/K. A SystemVerilog sequencer (not built yet) turns f into a code by counting a 50 MHz reference over whole loop cycles.
 
 ```bash
-make lock     # main job: the loop at typical, with its frequency and f*Rs*C (over an hour of CPU)
-make test     # unit tests of the frequency meter and the bench arithmetic
+make lock     # main job: the loop at typical from near lock, with its frequency, f*Rs*C and CPU per loop cycle (about 10 minutes)
+make test     # unit tests of the meter, the bench arithmetic and the circuits' device counts
 ```
 
-Both commands set up what they need (a Python virtual environment with NumPy, SciPy and pytest in build/venv). The project needs the sign-off tool `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, which the machine provides. `make signoff` runs `signoff run signoff/navset.toml`, and only a run whose last line is SIGNOFF PASS is signed off. Every open item is listed in signoff/pending, with its reason.
+Both commands set up what they need (a Python virtual environment with NumPy, SciPy and pytest in build/venv). The project needs the sign-off tool `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, which the machine provides. `make signoff` runs `signoff run signoff/navset.toml`, and only a run whose last line is SIGNOFF PASS is signed off. Every open item is listed in signoff/pending, with its reason. `make bench BENCH=wakeup CORNER=ss_cold` runs one bench at one corner.
 
 ## Block diagram
 
 ```
- IBIAS --> navset_bias --(IBF, IBV, PD gated)------+-------------+
-                                                   |             |
- +---------------------+  VA, VB  +---------------v--+ VOP,VON +-v-----------+ FOSC = 2f +-----------------+  FOUT = f
- | navset_bridge       |--------->| navset_filter    |-------->| navset_vco   |---------->| navset_clkgen   |--------->
- | Rs = 8 rhigh units  |          | chopped telescopic|        | 9-stage ring |           | /2, non-overlap,|
- | C, Cf = 16C, T-sw.  |          | gm-C with CMFB    |        | at twice f   |           | /8 chopper      |
- +---------^-----------+          +--------^---------+         +--------------+           +--+--------+-----+
-           |  PH1, PH2                     |  CHOP, CHOPB                                    |        |
-           +-------------------------------+-------------------------------------------------+--------+
+ IBIAS --> navset_bias --(IBF, IBV, PD gated)-------+-------------+
+                                                    |             |
+ +---------------------+  VA, VB  +-----------------v+ VOP,VON +--v-----------+ TAPA..TAPD +-----------------+  FOUT = f
+ | navset_bridge       |--------->| navset_filter     |-------->| navset_vco   |----------->| navset_clkgen   |--------->
+ | Rs, R1, R2 in rhigh |          | chopped telescopic |        | 9-stage ring |            | tap windows,    |
+ | C, Cf = 16C,        |          | gm-C with CMFB     |        | at f, four   |            | /8 chopper,     |
+ | switches from PH2   |          |                    |        | restored taps|            | FOUT buffer     |
+ +---------^-----------+          +--------^-----------+        +--------------+            +--+--------+-----+
+           |  PH2 (PH1 unused)             |  CHOP, CHOPB                                      |        |
+           +-------------------------------+---------------------------------------------------+--------+
 ```
 
-The bridge compares the charge that C removes from node A at every cycle with the current that Rs delivers. Node A settles at VA = VDDA/(1 + f·Rs·C), so the filter sees VA − VB = 0 when f·Rs·C is 1 plus a small constant error. Cf of 16 units the size of C preserves the charge on node A, which makes the incomplete settling of the bridge accurate without an active driver. The filter integrates VA − VB into the VCO's control, and the clock generator divides the ring's output by two, so each bridge phase lasts exactly one ring period whatever the ring's duty cycle.
+The bridge compares the charge that C removes from node A at every cycle with the current that Rs delivers. Node A settles at VA ≈ VDDA/(1 + f·Rs·C), so the filter sees a mean VA − VB of zero when f·Rs·C is 1 plus a small constant. Cf of 16 units the size of C preserves the charge on node A, which makes the incomplete settling of the bridge accurate without an active driver. The filter integrates VA − VB into the VCO's control. The ring runs at f, and its four restored taps rise exactly T/9 apart whatever the stages' asymmetry, so the clock generator makes PH1 (3T/9) and PH2 (4T/9) as windows between tap edges and both phases are a fixed fraction of the period. With these windows an exact periodic solve of the ideal bridge balances at f·Rs·C = 1.00369.
 
 ## Ports of the analog core
 
@@ -39,56 +40,78 @@ The bridge compares the charge that C removes from node A at every cycle with th
 
 ## Blocks
 
-| Block | Ports | First cut |
+| Block | Ports | Contents |
 |---|---|---|
-| navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs of 8 rhigh units 3 µm wide (1.33 MΩ), R1 and R2 of 4 units each, C and 16 Cf units of 1 pF cap_cmim, T-switches parked at the bridge head, PMOS power-down header |
-| navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON | Chopped telescopic OTA, NMOS pair with rhigh degeneration and Widlar tails, regulated cascodes, CMFB to 0.6·VDDA, Co of 44 pF |
+| navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs (1.33 MΩ), R1 and R2 as one rhigh instance each of 3 µm wide units, C and 16 Cf units of 1 pF cap_cmim, NMOS T-switches sequenced from PH2 by four NOR gates, C held empty whenever PH2 is low, the sharing switch's middle node parked on its own copy of VB, PMOS power-down header |
+| navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON | Chopped telescopic OTA, NMOS pair with rhigh degeneration and a two-stage Widlar tail, regulated NMOS cascodes, tracking PMOS cascode bias, CMFB to 0.6·VDDA with its own probe sources for the stability bench, Co of 32 units of 1 pF |
 | navset_bias | VDDA VSS IBIAS PD IBF IBV | IBIAS diode behind a PMOS switch that PD opens, 0.2 µA sink for the VCO |
-| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD FOSC | Amplifier forcing VB across Rv, degenerated steering pair, 9 current-starved stages with 50 fF cap_cmim loads, at 2/(Rs·C) |
-| navset_clkgen | VDDD VSS FOSC PD PH1 PH2 CHOP CHOPB FOUT | Kit standard cells: divide by two, non-overlap generator, ripple divide by eight, break-before-make chopper phases |
+| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv, degenerated steering pair, 9 current-starved stages with 106 fF cap_cmim loads at f, four tap restorers on VDDD |
+| navset_clkgen | VDDD VSS TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT | 72 MOS of static hand-written logic: PH1 = TAPA and not TAPB, PH2 = TAPC and not TAPD, a synchronous divide by 8 of static two-phase latches, break-before-make chopper outputs, FOUT buffer |
 | navset_core | VDDA VDDD VSS IBIAS PD PRE FOUT | The five blocks and their wire loads |
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout exists yet). The run that made each is named.
+Every figure below comes from a schematic simulation (no layout exists yet) in the sign-off run that .ci/run made on a clean clone (commit 7c8160e, 2026-12-21, .ci/run with an empty HOME and ../shared beside the clone). The bench that printed each is named. A limit in the last column is the specification's unless it says "plan" (the architecture's budget) or "project" (a row of signoff/navset.toml).
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Power-down analog current (VDDA and IBIAS pin) | | | 0.143 µA | at most 1 µA | powerdown |
-| Power-down VDDA current alone | | | 0.140 µA | | powerdown |
-| IBIAS pin current in power-down (pin at 1.320 V) | | | 0.0026 µA | | powerdown |
-| Power-down logic current (VDDD), reported | | | 0.78 µA | | powerdown |
-| CMFB phase margin | 72.4° | 74.6° | 69.4° | at least 60° | filter_ac |
-| Filter DC gain | 78.0 dB | 80.0 dB | 65.5 dB | 70 dB in the plan | filter_ac |
-| Filter Gm | 3.27 µS | 2.59 µS | 4.13 µS | | filter_ac |
-| Filter current with CMFB | 1.24 µA | 0.78 µA | 2.32 µA | 1.5 µA in the plan | filter_ac |
-| DC current out of node A, each phase held | | | 0.0009 pA | 80 pA | bridge_dc |
-| Charge-sharing on-resistance at VA = VDDA/2 | | 14.8 kΩ | 3.5 kΩ | 3 kΩ at ss_cold | bridge_dc |
+| f·Rs·C at lock | 1.002234 | 1.002176 | 1.003209 | | lock |
+| \|f·Rs·C − 1\| at lock | 0.223 % | 0.218 % | 0.321 % | 2 % at tt, 5 % | lock |
+| Active analog current (VDDA) | 8.90 µA | | | 20 µA | active |
+| Logic current (VDDD), reported | 0.736 µA | | | | active |
+| Wake-up, release to within 0.1 % | 124.8 µs | not settled (138 ppm) | 36.9 µs | 400 µs | wakeup |
+| Loop error at 27 °C against the line through −40 and 125 °C | −233.9 ppm | −233.5 ppm | −159.3 ppm | ±300 ppm (stretch ±100) | loop_temp |
+| Supply sensitivity, 1.08 to 1.32 V, at −40 / 125 °C | 22.4 / 89.3 ppm | 192.5 / 199.6 ppm | 196.0 / 26.0 ppm | 500 ppm | supply |
+| Power-down analog current (VDDA and IBIAS pin) | | | 0.279 µA | 1 µA | powerdown |
+| K/(f/16), largest deviation over IBIAS 0.8, 1.0, 1.2 µA | 2.6 % | 5.7 % | 14.2 % | 20 % (project) | loop_gain |
+| Phase margin from the loop-gain arithmetic | 62.6° | 61.7° | 65.2° | | loop_gain |
+| Filter DC gain at −40 / corner / 125 °C | 99.2 / 95.7 / 86.1 dB | 101.5 / 83.0 dB at −40 / 125 °C | 95.1 / 83.8 dB at −40 / 125 °C | 80 dB (project) | filter_ac |
+| CMFB phase margin at the corner (lowest over its temperatures) | 80.1° (77.0°) | 84.5° (79.8°) | 73.2° (73.2°) | 60° | filter_ac |
+| DC current out of node A, each phase held | | 0.41 pA | 63.9 pA | 80 pA at ff_hot | bridge_dc |
+| DC current out of node B, each phase held | | 0.0037 pA | 0.85 pA | 80 pA at ff_hot (project) | bridge_dc |
+| Charge-sharing on-resistance at VA = VDDA/2 | | 15.5 kΩ | 3.9 kΩ | 3 kΩ at ss_cold, open | bridge_dc |
+| Bridge alone at balance: 27 °C against the line through −40 and 125 °C | −66.6 ppm | | | ±100 ppm (project) | bridge_balance |
+| Bridge alone at balance: 1.08 to 1.32 V at 27 °C | +46.9 ppm | | | ±200 ppm (project) | bridge_balance |
+| Chopper break-before-make gap | 2.71 ns | 3.41 ns | 2.50 ns | 1 ns (project) | clkgen |
+| PH1 to PH2 non-overlap | 74.9 ns | 74.8 ns | 74.9 ns | 1 ns (project) | clkgen |
 
-The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slow MOS, resistor and capacitor wcs) at 1.08 V and −40 °C, and ff_hot (fast MOS, resistor and capacitor bcs) at 1.32 V and 125 °C. The rows of the loop itself (lock, active current, wake-up, loop error, supply sensitivity) have no figure yet. Their benches exist (navset/loop.py and bench/wakeup.sp) but run outside CI in long/navset.toml, because a near-lock run of the transistor loop costs more than an hour of CPU. One shortened lock run at tt (24 settling cycles instead of 160, 48 loop cycles in all, 41 CPU-minutes, schematic) started 0.6 % above 1/(Rs·C), dipped to f·Rs·C = 0.988 and was still rising through 0.9955 at its end, 2 400 ppm per chopper period, so its settledness check refused it. The loop acquires in the right direction, and it needs more cycles than one CPU-hour buys to lock. The model, the resolution estimate, the trim, the sequencer and the layout are not built yet. signoff/pending lists each of these with its reason.
+The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slow MOS, resistor and capacitor wcs) at 1.08 V and −40 °C, and ff_hot (fast MOS, resistor and capacitor bcs) at 1.32 V and 125 °C. The loop_temp and supply benches run their temperatures and supplies at the corner's process. lock_typical is met. The loop error is judged on the schematic until the bridge and the filter are drawn and extracted. Its stretch goal of ±100 ppm is missed at every corner, mostly because at 125 °C the whole loop locks 220 to 440 ppm above the bridge's own balance at tt and ss (the note "Near-lock start and the lock offset at 125 °C"). The wake-up at ss_cold has no figure: after PRE the loop starts at 0.66 of 1/(Rs·C) and is still moving 150 loop cycles later. The sharing on-resistance misses its limit. signoff/pending lists these with the model, the resolution estimate, the trim, the sequencer and the layout, which are not built yet.
 
 ## Simulation cost
 
-The CPU times below were measured on this machine with one ngspice thread, method=gear, from the schematic at tt. They set the CI budget, which aims at 30 minutes on 8 cores.
+Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The loop holds 238 kit MOS and 18 rhigh instances:
 
-| Run | CPU |
-|---|---|
-| Short benches in CI (powerdown, filter_ac and bridge_dc at their corners, and the planted fault) | 3.5 CPU-minutes, 1.5 minutes on 8 cores |
-| Clock generator alone, reltol 1e-5 | 9.6 s per µs, 12.8 s per loop cycle |
-| VCO alone, reltol 1e-5 | 3.6 s per µs, 4.8 s per loop cycle |
-| VCO, bias and clock generator from power-up, reltol 1e-5 | 26 s per µs, about 35 s per loop cycle |
-| Whole loop with the first-cut VCO, reltol 1e-5 | 47 s per loop cycle |
+| Block | MOS | rhigh | cap_cmim |
+|---|---|---|---|
+| navset_bias | 7 | 0 | 0 |
+| navset_bridge | 26 | 5 | 17 |
+| navset_filter | 55 | 11 | 40 |
+| navset_vco | 78 | 2 | 10 |
+| navset_clkgen | 72 | 0 | 0 |
 
-A near-lock bench takes two short VCO runs and about 100 loop cycles, so one run costs one to two CPU-hours, and the whole-loop benches of the plan (about 3 000 loop cycles with the shorter starts) would take 25 to 40 CPU-hours. That is far beyond the 30-minute aim and the 2-hour limit of a CI run, so `make long` runs them outside CI, and `make lock` (the main job) takes more than an hour. doc/notes/loop-simulation-cost.md says where the time goes.
+In the clean-clone CI run the lock bench at tt took 8.33 CPU-s per loop cycle (cpu_per_cycle_s, the loop run's CPU over its loop cycles, against the budget of 12) and 1 521 time points per loop cycle, with eight benches sharing the machine; alone it took 8.85 CPU-s per loop cycle (make lock below), so the figure moves by several per cent from run to run. A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, an operating point and one or two trial periods of the loop, about 150 to 250 CPU-s, and then runs the loop until three chopper-period averages agree (25 to 97 loop cycles).
+
+| Bench (corners) | Near-lock runs | CPU in the CI run |
+|---|---|---|
+| lock (tt, ss_cold, ff_hot) | 3 | 532, 555 and 362 s |
+| active (tt) | 1 | 534 s |
+| loop_temp (tt, ss_cold, ff_hot; −40, 27 and 125 °C each) | 9 | 2 576, 3 119 and 2 367 s |
+| supply (tt, ss_cold, ff_hot, each at −40 and 125 °C; 1.08 and 1.32 V each) | 12 | 1 736 and 1 456 s at tt, 1 926 and 1 580 s at ss_cold, 1 488 and 1 249 s at ff_hot |
+| wakeup (tt, ss_cold, ff_hot) | 0, one run from power-down each | 1 316, 1 425 and 1 142 s |
+| loop_gain (tt, ss_cold, ff_hot) | 0, block runs | 157, 163 and 108 s |
+| bridge_balance (tt) | 0, bridge-alone runs | 241 s |
+| clkgen (tt, ss_cold, ff_hot) | 0 | 248, 235 and 227 s of ngspice transient analysis time |
+| powerdown, filter_ac, bridge_dc | 0 | no CPU figure printed; single runs of signoff sim afterwards took about 7 s a corner (powerdown), 50 s a corner with its three temperatures (filter_ac) and 2 s a corner (bridge_dc) |
+
+The whole .ci/run took 54.0 minutes (411.9 CPU-minutes) on 8 cores, of which the sign-off's benches took 53.7 minutes; the command benches printed 24 031 CPU-s in all. loop_temp and supply run their near-lock runs side by side, one process each. `make lock` alone (the lock bench at tt) took 10.1 minutes afterwards (606 CPU-s, 8.85 CPU-s per loop cycle), against the 20 minutes that the main job may take.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One SPICE subcircuit a block, and navset_core (the loop) |
-| bench/ | ngspice decks and the bench sources (bench/fixture.spice) |
-| navset/ | Frequency meter, the near-lock loop benches and the wake-up post-processing |
+| circuit/ | One SPICE subcircuit a block, and navset_core (the loop with its wire loads between blocks) |
+| bench/ | ngspice decks of the deck benches (powerdown, filter_ac, bridge_dc, clkgen), the deck text of the command benches (loop_sources, near_lock, vco_sweep, preset_op, wakeup, loop_gain_gm, loop_gain_kv, bridge_balance) and the bench sources (fixture.spice) |
+| navset/ | The command benches: near-lock loop runs (loop.py), wake-up (wakeup.py), loop gain (gain.py), bridge balance and its ideal solve (bridge.py), the ngspice runner (spice.py) and the frequency meter (meter.py) |
 | signoff/ | The sign-off configuration that CI runs, the locked limits' copy and the pending list |
-| long/ | The configuration with the whole-loop benches, run by make long outside CI |
-| doc/ | Design review, design notes and the sequencer rules |
+| doc/ | Design review (design_review.rst), the sequencer's rules, and a note for each design failure in doc/notes/ |
 | tests/ | Unit tests, tests/cases (the project's own square waves and their generator), tests/faults (planted bugs) |
