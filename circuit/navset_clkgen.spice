@@ -102,32 +102,32 @@ XCHD CHOPB m2 chop_write VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 XCHDB CHOP m2_n chop_write VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XCHW
 
 * wire loads: 0.5 fF on each internal node, about 5 um of local route, standing in for the wiring until the layout is extracted
-XWFOUT_N fout_n VSS cparasitic c=0.5f
-XWTAPB_N tapb_n VSS cparasitic c=0.5f
-XWPH1_N ph1_n VSS cparasitic c=0.5f
-XWPH1_STACK ph1_stack VSS cparasitic c=0.5f
-XWPH1_PULL ph1_pull VSS cparasitic c=0.5f
-XWTAPD_N tapd_n VSS cparasitic c=0.5f
-XWPH2_N ph2_n VSS cparasitic c=0.5f
-XWPH2_STACK1 ph2_stack1 VSS cparasitic c=0.5f
-XWPH2_STACK2 ph2_stack2 VSS cparasitic c=0.5f
-XWM0 m0 VSS cparasitic c=0.5f
-XWM0_N m0_n VSS cparasitic c=0.5f
-XWM0_WRITE m0_write VSS cparasitic c=0.5f
-XWQ0 q0 VSS cparasitic c=0.5f
-XWQ0_N q0_n VSS cparasitic c=0.5f
-XWQ0_WRITE q0_write VSS cparasitic c=0.5f
-XWM1 m1 VSS cparasitic c=0.5f
-XWM1_N m1_n VSS cparasitic c=0.5f
-XWM1_CLOCK m1_clock VSS cparasitic c=0.5f
-XWM1_WRITE m1_write VSS cparasitic c=0.5f
-XWQ1 q1 VSS cparasitic c=0.5f
-XWQ1_N q1_n VSS cparasitic c=0.5f
-XWQ1_WRITE q1_write VSS cparasitic c=0.5f
-XWM2 m2 VSS cparasitic c=0.5f
-XWM2_N m2_n VSS cparasitic c=0.5f
-XWM2_CLOCK m2_clock VSS cparasitic c=0.5f
-XWM2_ENABLE m2_enable VSS cparasitic c=0.5f
-XWM2_WRITE m2_write VSS cparasitic c=0.5f
-XWCHOP_WRITE chop_write VSS cparasitic c=0.5f
+XWFOUT_N fout_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWTAPB_N tapb_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWPH1_N ph1_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWPH1_STACK ph1_stack VSS cparasitic c=0.5f $ about 5 um of local route
+XWPH1_PULL ph1_pull VSS cparasitic c=0.5f $ about 5 um of local route
+XWTAPD_N tapd_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWPH2_N ph2_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWPH2_STACK1 ph2_stack1 VSS cparasitic c=0.5f $ about 5 um of local route
+XWPH2_STACK2 ph2_stack2 VSS cparasitic c=0.5f $ about 5 um of local route
+XWM0 m0 VSS cparasitic c=0.5f $ about 5 um of local route
+XWM0_N m0_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWM0_WRITE m0_write VSS cparasitic c=0.5f $ about 5 um of local route
+XWQ0 q0 VSS cparasitic c=0.5f $ about 5 um of local route
+XWQ0_N q0_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWQ0_WRITE q0_write VSS cparasitic c=0.5f $ about 5 um of local route
+XWM1 m1 VSS cparasitic c=0.5f $ about 5 um of local route
+XWM1_N m1_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWM1_CLOCK m1_clock VSS cparasitic c=0.5f $ about 5 um of local route
+XWM1_WRITE m1_write VSS cparasitic c=0.5f $ about 5 um of local route
+XWQ1 q1 VSS cparasitic c=0.5f $ about 5 um of local route
+XWQ1_N q1_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWQ1_WRITE q1_write VSS cparasitic c=0.5f $ about 5 um of local route
+XWM2 m2 VSS cparasitic c=0.5f $ about 5 um of local route
+XWM2_N m2_n VSS cparasitic c=0.5f $ about 5 um of local route
+XWM2_CLOCK m2_clock VSS cparasitic c=0.5f $ about 5 um of local route
+XWM2_ENABLE m2_enable VSS cparasitic c=0.5f $ about 5 um of local route
+XWM2_WRITE m2_write VSS cparasitic c=0.5f $ about 5 um of local route
+XWCHOP_WRITE chop_write VSS cparasitic c=0.5f $ about 5 um of local route
 .ends navset_clkgen

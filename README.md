@@ -103,7 +103,7 @@ In the clean-clone CI run the lock bench at tt took 8.33 CPU-s per loop cycle (c
 | clkgen (tt, ss_cold, ff_hot) | 0 | 248, 235 and 227 s of ngspice transient analysis time |
 | powerdown, filter_ac, bridge_dc | 0 | no CPU figure printed; single runs of signoff sim afterwards took about 7 s a corner (powerdown), 50 s a corner with its three temperatures (filter_ac) and 2 s a corner (bridge_dc) |
 
-The whole .ci/run took 54.0 minutes (411.9 CPU-minutes) on 8 cores, of which the sign-off's benches took 53.7 minutes; the command benches printed 24 031 CPU-s in all. A second clean-clone run, of commit c2b38af (this README's figures unchanged), gave the same circuit figures to the last digit (cpu_per_cycle_s 8.56 at tt) and took 63.6 minutes, with 27 835 CPU-s printed by the command benches, 16 % more on the same machine, so the CI time moves by about a sixth from run to run against the 90 minutes allowed. loop_temp and supply run their near-lock runs side by side, one process each. `make lock` alone (the lock bench at tt) took 10.1 minutes afterwards (606 CPU-s, 8.85 CPU-s per loop cycle), against the 20 minutes that the main job may take.
+The whole .ci/run took 54.0 minutes (411.9 CPU-minutes) on 8 cores, of which the sign-off's benches took 53.7 minutes; the command benches printed 24 031 CPU-s in all. A second clean-clone run, of commit c2b38af (this README's figures unchanged), gave the same circuit figures to the last digit (cpu_per_cycle_s 8.56 at tt) and took 63.6 minutes, with 27 835 CPU-s printed by the command benches, 16 % more on the same machine, so the CI time moves by about a sixth from run to run. Both runs are within the plan's aim of 75 minutes for the whole sign-off and its limit of 90. The longest single bench run of the second CI run was wakeup at ss_cold, 44 minutes from its first file to its last with the machine fully loaded (1 545 CPU-s), just inside the plan's 45 minutes for one bench run; the other wake-up runs took 41 and 33 minutes and loop_temp at ss_cold 39. loop_temp and supply run their near-lock runs side by side, one process each. `make lock` alone (the lock bench at tt) took 10.1 minutes afterwards (606 CPU-s, 8.85 CPU-s per loop cycle), against the 20 minutes that the main job may take.
 
 ## Files
 
