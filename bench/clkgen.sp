@@ -46,7 +46,7 @@ XWTD TAPD 0 cparasitic c=2f
 * load the clock generator as in the core
 XCLK VDDD 0 TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
 XBRIDGE VDDA 0 PH1 PH2 PD PRE VA VB navset_bridge
-XFILTER VDDA 0 VA VB CHOP CHOPB IBF PD PRE VOP VON navset_filter
+XFILTER VDDA 0 VA VB CHOP CHOPB IBF PD PRE VOP VON CMFB CMFB navset_filter
 XWPH1 PH1 0 cparasitic c=10f
 XWPH2 PH2 0 cparasitic c=10f
 XWCH CHOP 0 cparasitic c=10f

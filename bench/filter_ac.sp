@@ -23,7 +23,7 @@ Rqa1 vdd vqa 667k
 Rqa2 vqa 0 667k
 Vina vaa vqa dc 0 ac 1
 Cfa vaa 0 16p
-XFa vdda 0 vaa vqa chopa chopba ibfa pda prea vopa vona navset_filter
+XFa vdda 0 vaa vqa chopa chopba ibfa pda prea vopa vona cmfba cmfba navset_filter
 Cla vopa 0 50f
 Clb vona 0 50f
 
@@ -40,7 +40,7 @@ Rql1 vdd vql 667k
 Rql2 vql 0 667k
 Vinl val vql dc 0 ac 1
 Cfl val 0 16p
-XFl vddl 0 val vql chopl chopbl ibfl pdl prel vopl vonl navset_filter
+XFl vddl 0 val vql chopl chopbl ibfl pdl prel vopl vonl cmfbl cmfbl navset_filter
 Vshl vopl vonl 0
 
 Vsn vddn 0 {vdd}
@@ -55,7 +55,7 @@ Rqn1 vdd vqn 667k
 Rqn2 vqn 0 667k
 Vinn van vqn dc 0 ac 1
 Cfn van 0 16p
-XFn vddn 0 van vqn chopn chopbn ibfn pdn pren vopn vonn navset_filter
+XFn vddn 0 van vqn chopn chopbn ibfn pdn pren vopn vonn cmfbn cmfbn navset_filter
 Vshn vopn vonn 0
 
 Vsh vddh 0 {vdd}
@@ -70,10 +70,11 @@ Rqh1 vdd vqh 667k
 Rqh2 vqh 0 667k
 Vinh vah vqh dc 0 ac 1
 Cfh vah 0 16p
-XFh vddh 0 vah vqh choph chopbh ibfh pdh preh voph vonh navset_filter
+XFh vddh 0 vah vqh choph chopbh ibfh pdh preh voph vonh cmfbh cmfbh navset_filter
 Vshh voph vonh 0
 
-* V and I: CMFB loop broken by the filter's own probes, voltage injection in V, current injection in I
+* V and I: CMFB loop broken between the filter's CMO and CMI ports, which navset_core joins in one
+* wire: voltage injection in series in V, current injection into CMI in I
 Vsv vddv 0 {vdd}
 XRfv vdd ibiasv pmic_reference iref=1u
 XBv vdd 0 ibiasv pdv ibfv ibvv navset_bias
@@ -85,7 +86,8 @@ XPRv prev 0 vdd 0 sg13g2_buf_1
 Rqv1 vdd vqv 667k
 Rqv2 vqv 0 667k
 Cfv vqv 0 16p
-XFv vddv 0 vqv vqv chopv chopbv ibfv pdv prev vopv vonv navset_filter probe_v=1
+XFv vddv 0 vqv vqv chopv chopbv ibfv pdv prev vopv vonv cmov cmiv navset_filter
+Vprobev cmov cmiv dc 0 ac 1
 Clc vopv 0 50f
 Cld vonv 0 50f
 
@@ -100,7 +102,9 @@ XPRi prei 0 vdd 0 sg13g2_buf_1
 Rqi1 vdd vqi 667k
 Rqi2 vqi 0 667k
 Cfi vqi 0 16p
-XFi vddi 0 vqi vqi chopi chopbi ibfi pdi prei vopi voni navset_filter probe_i=1
+XFi vddi 0 vqi vqi chopi chopbi ibfi pdi prei vopi voni cmoi cmii navset_filter
+Vprobei cmoi cmii dc 0
+Iprobei 0 cmii dc 0 ac 1
 Cle vopi 0 50f
 Clf voni 0 50f
 
@@ -172,8 +176,8 @@ echo "filter_ac: Gm done"
 
 * CMFB loop gain by Middlebrook's double injection
 ac dec 40 100 100meg
-let tv = -v(xfv.vlg)/v(xfv.vlgx)
-let ti = -i(v.xfi.vprobe)/(i(v.xfi.vprobe)+1)
+let tv = -v(cmov)/v(cmiv)
+let ti = -i(vprobei)/(i(vprobei)+1)
 let loop = (tv*ti-1)/(tv+ti+2)
 let loopmag = mag(loop)
 let loopph = 180/pi*ph(loop)

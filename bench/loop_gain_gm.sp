@@ -12,7 +12,7 @@ RQ1 VSUP VQ 667k
 RQ2 VQ 0 667k
 VIN VA VQ dc 0 ac 1
 CF VA 0 16p
-XFILTER VSUP 0 VA VQ CHOP CHOPB IBF PD PRE VOP VON navset_filter
+XFILTER VSUP 0 VA VQ CHOP CHOPB IBF PD PRE VOP VON CMFB CMFB navset_filter
 VSHORT VOP VON 0
 .ends gm_copy
 

@@ -2,7 +2,7 @@
 
 * bias, filter and VCO at the control that gives the start frequency
 XBIAS VDDA 0 IBIAS PD IBF IBV navset_bias
-XFILTER VDDA 0 VA VB CHOP CHOPB IBF PD PRE VOP VON navset_filter
+XFILTER VDDA 0 VA VB CHOP CHOPB IBF PD PRE VOP VON CMFB CMFB navset_filter
 XVCO VDDA VDDD 0 VOP VON VB IBV PD TAPA TAPB TAPC TAPD navset_vco
 VCTL VOP VON @CONTROL@
 VASRC VASRC 0 @VB@

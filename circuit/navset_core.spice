@@ -3,7 +3,7 @@
 
 XBIAS VDDA VSS IBIAS PD IBF IBV navset_bias
 XBRIDGE VDDA VSS PH1 PH2 PD PRE VA VB navset_bridge
-XFILTER VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON navset_filter
+XFILTER VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON CMFB CMFB navset_filter
 XVCO VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD navset_vco
 XCLK VDDD VSS TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT navset_clkgen
 

@@ -1,6 +1,7 @@
 * NAVSET loop filter
-* probe_v and probe_i are the AC values of the CMFB stability probes, 0 in every loop run.
-.subckt navset_filter VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON probe_v=0 probe_i=0
+* CMO is the CMFB amplifier's output and CMI the load gates' line. navset_core joins them in one wire;
+* they are two ports so that a bench can break the CMFB loop there from outside, with the block whole.
+.subckt navset_filter VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON CMO CMI
 
 * local inverters
 XMipd pdn PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one clamp gate
@@ -70,15 +71,10 @@ XMe3 a chopbn p2 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMe4 b chopbn p1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMe1
 
 * loads
-XMla a vlgx sa VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ W/L 4, near weak inversion, so its saturation voltage is low at 125 C
-XMlb b vlgx sb VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ matches XMla
+XMla a CMI sa VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ W/L 4, near weak inversion, so its saturation voltage is low at 125 C
+XMlb b CMI sb VDDA sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ matches XMla
 XRla VDDA sa VSS rhigh w=2u l=80u $ 56 kohm, 30 mV at typical; gm*R near 0.6 takes about half of the loads' noise power
 XRlb VDDA sb VSS rhigh w=2u l=80u $ matches XRla
-
-* CMFB stability probes
-* Both are probes for the CMFB loop only: a plain short and an open in layout, AC 0 by default.
-Vprobe vlg vlgx dc 0 ac {probe_v}
-Iprobe VSS vlgx dc 0 ac {probe_i}
 
 * bias chain
 * XMa is a Widlar output on the pin reference. Its current is copied into XMnr, on which the tail is a
@@ -93,9 +89,9 @@ Xw10 nref VSS cparasitic c=2f
 * cascode gate
 * vcp sits a fixed-current drop below the load gates, so the loads keep 20 to 65 mV above their saturation
 * voltage at every corner and temperature and the cascodes get the rest of the headroom. XMsp feeds
-* vlgx the same current that XMsn draws, so the CMFB mirror input carries none of it.
-XMsp vlgx pref VDDA VDDA sg13_lv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of XMpa, 20 nA at typical
-XRsh vlgx vcp VSS rhigh w=0.5u l=3200u $ 10 Mohm, 0.22 V at typical; the current is the first Widlar stage's, so the drop rises with temperature and hardly follows the resistor corner
+* CMI the same current that XMsn draws, so the CMFB mirror input carries none of it.
+XMsp CMI pref VDDA VDDA sg13_lv_pmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of XMpa, 20 nA at typical
+XRsh CMI vcp VSS rhigh w=0.5u l=3200u $ 10 Mohm, 0.22 V at typical; the current is the first Widlar stage's, so the drop rises with temperature and hardly follows the resistor corner
 XMsn vcp nref VSS VSS sg13_lv_nmos w=0.3u l=150u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half of XMnr, the same 20 nA as XMsp
 
 * common-mode reference
@@ -107,7 +103,7 @@ Xw5 vref VSS cparasitic c=5f
 * CMFB amplifier
 XMca dtop VOP tc VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion, high gm for a small common-mode error
 XMcb dtop VON tc VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XMca
-XMcr vlg vref tc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice XMca
+XMcr CMO vref tc VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice XMca
 * The CMFB tail is a Widlar copy of the pair's tail with its own resistor. Sharing the tail's resistor
 * coupled the output common mode into the pair current and flipped the sign of the CMFB loop at DC.
 XMct tc nref tct VSS sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ density of XMt, about 60 nA
@@ -115,14 +111,14 @@ XRct tct VSS VSS rhigh w=0.5u l=916u $ same drop as XRt
 
 * CMFB load mirror input
 XRdl VDDA sdl VSS rhigh w=0.5u l=355u $ 20 x XRla at the mirror ratio, the same drop as the loads
-XMdl vlg vlg sdl VDDA sg13_lv_pmos w=3.35u l=16u as=1.139p ad=1.139p ps=7.38u pd=7.38u $ load mirror input, 1/20 of the load current; long and wide so that its ratio to the loads holds within 5 %
-Xw6 vlg VSS cparasitic c=3f
+XMdl CMO CMO sdl VDDA sg13_lv_pmos w=3.35u l=16u as=1.139p ad=1.139p ps=7.38u pd=7.38u $ load mirror input, 1/20 of the load current; long and wide so that its ratio to the loads holds within 5 %
+Xw6 CMO VSS cparasitic c=3f
 
 * CMFB feedforward
-* The load gates put a low pole on vlg. These capacitors carry the output common mode straight to vlg
-* above that pole (26 deg of margin without them); differential signals cancel on vlg.
-XCf1 VOP vlg cap_cmim w=18.3u l=18.3u $ 0.5 pF, 73 deg or more at every corner
-XCf2 VON vlg cap_cmim w=18.3u l=18.3u $ matches XCf1
+* The load gates put a low pole on CMO. These capacitors carry the output common mode straight to CMO
+* above that pole (26 deg of margin without them); differential signals cancel on CMO.
+XCf1 VOP CMO cap_cmim w=18.3u l=18.3u $ 0.5 pF, 73 deg or more at every corner
+XCf2 VON CMO cap_cmim w=18.3u l=18.3u $ matches XCf1
 
 * preset switch
 XMpp VOP pren VON VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 64 kohm at ss and -40 C; narrow, because its junctions leak into the outputs at 125 C
