@@ -4,7 +4,7 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lock test signoff pending bench clean
+.PHONY: all lock test signoff pending bench layout clean
 
 all: lock
 
@@ -31,6 +31,15 @@ bench: $(VENV)/ready
 # whole sign-off; SIGNOFF OPEN passes with every open item listed in signoff/pending
 signoff: $(VENV)/ready
 	signoff run signoff/navset.toml
+
+# layouts of the drawn blocks, written by their klayout.db scripts
+PYTHON_EXE ?= python3
+LAYOUTS := build/layout/navset_bridge.gds build/layout/navset_filter.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@
 
 pending:
 	@cat signoff/pending
