@@ -29,12 +29,12 @@ bench: $(VENV)/ready
 	signoff sim signoff/navset.toml $(BENCH) --corner $(CORNER)
 
 # whole sign-off; SIGNOFF OPEN passes with every open item listed in signoff/pending
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready $(LAYOUTS)
 	signoff run signoff/navset.toml
 
 # layouts of the drawn blocks, written by their klayout.db scripts
 PYTHON_EXE ?= python3
-LAYOUTS := build/layout/navset_bridge.gds build/layout/navset_filter.gds
+LAYOUTS := build/layout/navset_bridge.gds
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py

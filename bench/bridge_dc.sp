@@ -17,18 +17,19 @@ X2 VDDA 0 LOWBUF HIGHBUF LOWBUF LOWBUF VA2 VB2 navset_bridge
 op
 
 * Sum terminal currents, so junction and gate leakage count with the channel's.
+* bench/bridge_dc.py fills in every MOS terminal on the named nets, found by net name in the
+* netlist under test, because extraction renumbers the devices.
 * While C is shared, node A, the switch's middle node and the plate are one node.
-let out_empty = @n.x1.xms2a.nsg13_lv_nmos[ide] + @n.x1.xmpre.nsg13_lv_nmos[ide]
-let switch_share = @n.x2.xms2a.nsg13_lv_nmos[ide] + @n.x2.xms2a.nsg13_lv_nmos[ise] + @n.x2.xms2n.nsg13_lv_nmos[ide] + @n.x2.xms2n.nsg13_lv_nmos[ise]
-let out_share = switch_share + @n.x2.xmpark2.nsg13_lv_nmos[ide] + @n.x2.xms1a.nsg13_lv_nmos[ide] + @n.x2.xmpre.nsg13_lv_nmos[ide]
+let out_empty = @X1_VA@
+let out_share = @X2_VA_SHARE_PLATE@
 let node_a_out_pa = (out_empty + out_share) / 2 * 1e12
 let node_a_leak_pa = abs(node_a_out_pa)
 
 * Node B sees only the precharge switch beside R1 and R2.
-let node_b_out_pa = (@n.x1.xmpre.nsg13_lv_nmos[ise] + @n.x2.xmpre.nsg13_lv_nmos[ise]) / 2 * 1e12
+let node_b_out_pa = (@X1_VB@ + @X2_VB@) / 2 * 1e12
 let node_b_leak_pa = abs(node_b_out_pa)
 
-let ron_ohm = 1 / @n.x2.xms2a.nsg13_lv_nmos[gds] + 1 / @n.x2.xms2n.nsg13_lv_nmos[gds]
+let ron_ohm = @X2_RON@
 print node_a_out_pa node_a_leak_pa node_b_out_pa node_b_leak_pa ron_ohm
 .endc
 .end

@@ -82,13 +82,4 @@ XMPARK1 DUMP EMPTY TOP VDDA sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28
 
 * precharge switch
 XMPRE VA PRE VB VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ settles Cf to VB well inside 25 us, sees about 0 V when open
-
-* wire loads
-XWA VA VSS cparasitic c=10f $ node A to the filter
-XWB VB VSS cparasitic c=10f $ node B to the filter
-XWP PLATE VSS cparasitic c=2f $ switched plate, short
-XWT TOP VSS cparasitic c=5f $ header to the resistor heads
-XWS SHARE_ON VSS cparasitic c=2f $ local gate line
-XWN PLATE_ON VSS cparasitic c=2f $ local gate line
-XWE EMPTY VSS cparasitic c=2f $ local gate line
 .ends navset_bridge

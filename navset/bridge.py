@@ -366,11 +366,30 @@ def bench_balance(conditions):
     print(f"supply_frc_ppm = {(high.product / low.product - 1) * 1e6:.5g}")
 
 
+def bench_mismatch(conditions):
+    """One mismatch sample: balance at -40, 27 and 125 C at 1.2 V.
+
+    Every run of the sample draws the same mismatch, so the balance against the ideal bridge
+    at 27 C gives the sample's constant offset, and the line through -40 and 125 C its share
+    of the loop error.
+    """
+    products = []
+    for temp in TEMPERATURES:
+        here = conditions.at(temp=temp, vdd=1.2)
+        products.append(report(balance(here, f"balance_{tag(temp)}".rstrip("_")), tag(temp)))
+    print(f"balance_ppm = {(products[1] / ideal_balance() - 1) * 1e6:.5g}")
+    print(f"line_error_ppm = {loop.line_error_ppm(TEMPERATURES, products):.5g}")
+
+
+BENCHES = {"balance": ("bridge_balance", bench_balance), "mismatch": ("bridge_mismatch", bench_mismatch)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m navset.bridge",
                                      description="Balance of the bridge and clock generator over temperature and supply.")
-    parser.parse_args(argv)
-    return spice.bench_main("bridge_balance", bench_balance, (meter.MeterError, BridgeError, loop.BenchError, ValueError))
+    parser.add_argument("bench", nargs="?", default="balance", choices=sorted(BENCHES))
+    name, bench = BENCHES[parser.parse_args(argv).bench]
+    return spice.bench_main(name, bench, (meter.MeterError, BridgeError, loop.BenchError, ValueError))
 
 
 if __name__ == "__main__":
