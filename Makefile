@@ -2,6 +2,10 @@
 
 PYTHON_BASE ?= python3
 VENV := build/venv
+
+# layouts of the drawn blocks, written by their klayout.db scripts
+PYTHON_EXE ?= python3
+LAYOUTS := build/layout/navset_bridge.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lock test signoff pending bench layout clean
@@ -32,9 +36,6 @@ bench: $(VENV)/ready
 signoff: $(VENV)/ready $(LAYOUTS)
 	signoff run signoff/navset.toml
 
-# layouts of the drawn blocks, written by their klayout.db scripts
-PYTHON_EXE ?= python3
-LAYOUTS := build/layout/navset_bridge.gds
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py

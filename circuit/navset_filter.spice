@@ -22,8 +22,6 @@ XMs3n VA CHOPB g2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u p
 XMs3p VA chopbn g2 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
 XMs4n VB CHOPB g1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
 XMs4p VB chopbn g1 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
-Xw1 g1 VSS cparasitic c=2f
-Xw2 g2 VSS cparasitic c=2f
 
 * input pair, degeneration and tail
 * The pair runs in moderate inversion so that its source stays low enough for the cascode at ff and 125 C.
@@ -33,7 +31,6 @@ XRd1 s1 sm VSS rhigh w=3u l=65u $ half of Rd, 30 kohm; 2/gm is about 70 % of 1/G
 XRd2 sm s2 VSS rhigh w=3u l=65u $ other half; sm is the sources' common mode
 XMt sm nref tail VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same L and current density as the pair, so its Widlar law follows the pair's inversion
 XRt tail VSS VSS rhigh w=3u l=367.5u $ sets 2 x 0.51 uA at typical
-Xw9 sm VSS cparasitic c=2f
 
 * demodulator at the NMOS cascode sources
 XMd1 d1 CHOP c1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low Ron against the cascode source impedance
@@ -55,8 +52,6 @@ XMh VDDA sm bs VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 XMbs bs nref VSS VSS sg13_lv_nmos w=1.2u l=75u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ four times XMnr, carries both boosters and the follower
 XMq1 vcn1 pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ copy of XMpa, booster load
 XMq2 vcn2 pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMq1
-Xw7 vcn1 VSS cparasitic c=1f
-Xw8 vcn2 VSS cparasitic c=1f
 
 * PMOS cascodes
 * Each cascode sits in its own n-well tied to its source. With the well on VDDA the drain junction
@@ -84,7 +79,6 @@ XRa ra VSS VSS rhigh w=0.5u l=900u $ 40 nA at typical
 XMpa pref pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ W/L 1/67, mirror input for XMpb, XMq1, XMq2 and XMsp
 XMpb nref pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XMpa
 XMnr nref nref VSS VSS sg13_lv_nmos w=0.3u l=75u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 20 times the pair's density; its strong inversion at ff lifts the tail current where the pair's gm/I falls
-Xw10 nref VSS cparasitic c=2f
 
 * cascode gate
 * vcp sits a fixed-current drop below the load gates, so the loads keep 20 to 65 mV above their saturation
@@ -98,7 +92,6 @@ XMsn vcp nref VSS VSS sg13_lv_nmos w=0.3u l=150u as=0.102p ad=0.102p ps=1.28u pd
 XMhd dtop PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header for the divider and the sense branch, drop under 2 mV
 XRv1 dtop vref VSS rhigh w=0.5u l=3200u $ two fifths of the divider
 XRv2 vref VSS VSS rhigh w=0.5u l=4800u $ three fifths, vref = 0.6 VDDA at 50 nA
-Xw5 vref VSS cparasitic c=5f
 
 * CMFB amplifier
 XMca dtop VOP tc VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion, high gm for a small common-mode error
@@ -112,7 +105,6 @@ XRct tct VSS VSS rhigh w=0.5u l=916u $ same drop as XRt
 * CMFB load mirror input
 XRdl VDDA sdl VSS rhigh w=0.5u l=355u $ 20 x XRla at the mirror ratio, the same drop as the loads
 XMdl CMO CMO sdl VDDA sg13_lv_pmos w=3.35u l=16u as=1.139p ad=1.139p ps=7.38u pd=7.38u $ load mirror input, 1/20 of the load current; long and wide so that its ratio to the loads holds within 5 %
-Xw6 CMO VSS cparasitic c=3f
 
 * CMFB feedforward
 * The load gates put a low pole on CMO. These capacitors carry the output common mode straight to CMO
@@ -168,6 +160,4 @@ XCm3 VOP VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
 XCm4 VON VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
 XCm5 VON VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
 XCm6 VON VSS cap_cmim w=25.8u l=25.8u $ common-mode unit
-Xw3 VOP VSS cparasitic c=5f
-Xw4 VON VSS cparasitic c=5f
 .ends navset_filter
