@@ -23,17 +23,42 @@ XMPASS X OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68
 XMOFF OUT PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns the pass device off in power-down
 XRV X VSS VSS rhigh w=3u l=1432u $ four 358 um units in series, Rv = Rs/2 tracks the bridge
 
-* centre copy and fixed share
+* centre copy and mirror units
+* The shares are counted in one 0.5u/8u unit, because weak-inversion lv NMOS do not follow width ratios at ss and -40 C.
+* A cascode on NC above each branch holds its units' drains within a few mV of the diode's, so PSUM, S1 and S2 no longer move the shares.
 XMCOPY NC OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to the pass device
-XMNC NC NC VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ centre current diode
-XMFIX PSUM NC VSS VSS sg13_lv_nmos w=1.4u l=4u as=0.476p ad=0.476p ps=3.48u pd=3.48u $ 0.7 of the centre current, the ring never drops below it
-XMT1 S1 NC VSS VSS sg13_lv_nmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.3 of the centre current, one side of the steering tail
-XMT2 S2 NC VSS VSS sg13_lv_nmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches XMT1
+XMNCU NC NC NCL VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ wide, so the units sit about 0.1 V above VSS
+XMNC0 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC1 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC2 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC3 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC4 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC5 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC6 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC7 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC8 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC9 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMFIXU PSUM NC FIXL VSS sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.7u pd=28.7u $ 0.7 of the diode cascode, for the same current density
+XMFIX0 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX1 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX2 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX3 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX4 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX5 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX6 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMT1U S1 NC T1L VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u $ 10u, because at 6u its units' drains sat 25 mV below NCL
+XMT10 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT11 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT12 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT2U S2 NC T2L VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u $ 10u, because at 6u its units' drains sat 25 mV below NCL
+XMT20 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT21 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT22 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
 
 * steering pair
 XMD1 PSUM VOP S1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for gm, so Rd sets most of the steering gain
 XMD2 VDDA VON S2 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches XMD1
-XRD S1 S2 VSS rhigh w=3u l=1074u $ three 358 um units in series, Kv near 1.3 /V
+XRD S1 S2 VSS rhigh w=3u l=1180u $ sets Kv near 1.3 /V at tt with the cascoded tails
 
 * ring bias lines
 XMSUM PSUM PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ring current reference
@@ -47,55 +72,55 @@ XMSP0 P0 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMP0 R1 R0 P0 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN0 R1 R0 N0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN0 N0 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC0 R1 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC0 R1 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL0 R1 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP1 P1 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP1 R2 R1 P1 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN1 R2 R1 N1 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN1 N1 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC1 R2 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC1 R2 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL1 R2 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP2 P2 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP2 R3 R2 P2 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN2 R3 R2 N2 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN2 N2 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC2 R3 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC2 R3 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL2 R3 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP3 P3 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP3 R4 R3 P3 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN3 R4 R3 N3 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN3 N3 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC3 R4 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC3 R4 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL3 R4 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP4 P4 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP4 R5 R4 P4 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN4 R5 R4 N4 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN4 N4 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC4 R5 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC4 R5 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL4 R5 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP5 P5 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP5 R6 R5 P5 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN5 R6 R5 N5 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN5 N5 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC5 R6 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC5 R6 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL5 R6 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP6 P6 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP6 R7 R6 P6 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN6 R7 R6 N6 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN6 N6 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC6 R7 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC6 R7 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL6 R7 PDB VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds odd stages high in power-down, so the ring starts from a clean edge
 XMSP7 P7 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP7 R8 R7 P7 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN7 R8 R7 N7 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN7 N7 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC7 R8 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC7 R8 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL7 R8 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 XMSP8 P8 PSUM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starver, copy of PSUM
 XMP8 R0 R8 P8 VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
 XMN8 R0 R8 N8 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch
 XMSN8 N8 NB VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starver, copy of NB
-XC8 R0 VSS cap_cmim w=8.4u l=8.4u $ stage load, 106 fF sets the period at f with Rv
+XC8 R0 VSS cap_cmim w=8.2u l=8.2u $ stage load, 101 fF and the stage parasitics set the period at f with Rv
 XMCL8 R0 PD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds even stages low in power-down
 
 * tap restorers
