@@ -5,7 +5,7 @@ VENV := build/venv
 
 # layouts of the drawn blocks, written by their klayout.db scripts
 PYTHON_EXE ?= python3
-LAYOUTS := build/layout/navset_bridge.gds
+LAYOUTS := build/layout/navset_bridge.gds build/layout/navset_filter.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lock test signoff pending bench layout clean
@@ -34,6 +34,8 @@ bench: $(VENV)/ready
 
 # whole sign-off; SIGNOFF OPEN passes with every open item listed in signoff/pending
 signoff: $(VENV)/ready $(LAYOUTS)
+	signoff run signoff/navset_bridge.toml
+	signoff run signoff/navset_filter.toml
 	signoff run signoff/navset.toml
 
 layout: $(LAYOUTS)

@@ -120,7 +120,7 @@ if icur > 0
   echo "filter_current_ua = $&icur"
 end
 let cmerr = -1e6
-let cmerr = ((v(vopa)+v(vona))/2 - 0.6*v(vdda))*1000
+let cmerr = ((v(vopa)+v(vona))/2 - 0.55*v(vdda))*1000
 if cmerr > -1e5
   echo "output_cm_error_mv = $&cmerr"
 end

@@ -4,7 +4,7 @@ XREF VSUP IBIAS pmic_reference iref={iref}
 XPDDRV PD 0 VSUP 0 bench_buffer
 XBIAS VSUP 0 IBIAS PD IBF IBV navset_bias
 XVCO VSUP VSUP 0 VOP VON VB IBV PD TAPA TAPB TAPC TAPD navset_vco
-VCM CM 0 {0.6*vdd}
+VCM CM 0 {0.55*vdd}
 EP OPSRC CM HALF 0 1
 EN ONSRC CM HALF 0 -1
 ROP OPSRC VOP 100k

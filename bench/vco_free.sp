@@ -25,7 +25,7 @@ VBSRC VBSRC 0 {vdd/2}
 RVB VBSRC VB 333k
 
 * step the control to +0.05 V, -0.05 V, then zero
-VCM CM 0 {0.6*vdd}
+VCM CM 0 {0.55*vdd}
 VHALF HALF 0 pwl(0 0.025 {plus_end} 0.025 {plus_end+1n} -0.025 {minus_end} -0.025 {minus_end+1n} 0)
 EP OPSRC CM HALF 0 1
 EN ONSRC CM HALF 0 -1

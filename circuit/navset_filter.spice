@@ -8,20 +8,18 @@ XMipd pdn PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMnpd pdn PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
 XMipre pren PRE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the preset gate
 XMnpre pren PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
-XMich chopn CHOP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives four PMOS switch gates
+XMich chopn CHOP VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives two PMOS demodulator gates
 XMnch chopn CHOP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
 XMichb chopbn CHOPB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XMich
 XMnchb chopbn CHOPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
 
 * input chopper
-XMs1n VA CHOP g1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ Ron noise about 37 nV/rtHz a side at ss and -40 C, net charge per edge about 0.5 fC
-XMs1p VA chopn g1 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ VA sits at VDDA/2, so both halves are needed at ss and -40 C
-XMs2n VB CHOP g2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
-XMs2p VB chopn g2 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
-XMs3n VA CHOPB g2 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
-XMs3p VA chopbn g2 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
-XMs4n VB CHOPB g1 VSS sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1n
-XMs4p VB chopbn g1 VDDA sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ as XMs1p
+* NMOS alone: a PMOS switch's well at VDDA leaked about 100 pA into each diffusion at 125 C, 0.4 nA into
+* each input in all, and through node A's 667 kohm against node B's 333 kohm that moved the lock by 330 ppm.
+XMs1n VA CHOP g1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the channel charge of a 4 um switch; input noise 101 nV/rtHz at ss and -40 C
+XMs2n VB CHOP g2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMs1n
+XMs3n VA CHOPB g2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMs1n
+XMs4n VB CHOPB g1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMs1n
 
 * input pair, degeneration and tail
 * The pair runs in moderate inversion so that its source stays low enough for the cascode at ff and 125 C.
@@ -56,8 +54,8 @@ XMq2 vcn2 pref VDDA VDDA sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u 
 * PMOS cascodes
 * Each cascode sits in its own n-well tied to its source. With the well on VDDA the drain junction
 * leaked about 0.1 nS/um into the output at 125 C and held the gain at ff_hot near 70 dB.
-XMpc1 VON vcp p1 p1 sg13_lv_pmos w=48u l=3u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ weak inversion, and long for its gm/gds near the edge of saturation at ss and 125 C
-XMpc2 VOP vcp p2 p2 sg13_lv_pmos w=48u l=3u as=16.32p ad=16.32p ps=96.68u pd=96.68u $ matches XMpc1
+XMpc1 VON vcp p1 p1 sg13_lv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one finger, because the kit's model carries a fifth of the current per um in a single gate over about 20 um; 10 um gives the most gain at 125 C
+XMpc2 VOP vcp p2 p2 sg13_lv_pmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches XMpc1
 
 * demodulator at the PMOS cascode sources
 XMe1 a chopn p1 VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low Ron against the cascode source impedance
@@ -90,8 +88,8 @@ XMsn vcp nref VSS VSS sg13_lv_nmos w=0.3u l=150u as=0.102p ad=0.102p ps=1.28u pd
 
 * common-mode reference
 XMhd dtop PD VDDA VDDA sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ header for the divider and the sense branch, drop under 2 mV
-XRv1 dtop vref VSS rhigh w=0.5u l=3200u $ two fifths of the divider
-XRv2 vref VSS VSS rhigh w=0.5u l=4800u $ three fifths, vref = 0.6 VDDA at 50 nA
+XRv1 dtop vref VSS rhigh w=0.5u l=3600u $ 0.45 of the divider
+XRv2 vref VSS VSS rhigh w=0.5u l=4400u $ 0.55 of the divider, vref = 0.55 VDDA at 50 nA, which leaves the PMOS loads and cascodes their headroom at ss and 125 C
 
 * CMFB amplifier
 XMca dtop VOP tc VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak inversion, high gm for a small common-mode error

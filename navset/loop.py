@@ -89,7 +89,7 @@ print c_farad
 
 # VCO alone
 
-def vco_frequencies(conditions, controls=VCO_CONTROLS, target=750e3, vb="{vdd/2}", common="{0.6*vdd}",
+def vco_frequencies(conditions, controls=VCO_CONTROLS, target=750e3, vb="{vdd/2}", common="{0.55*vdd}",
                     reltol=spice.RELTOL):
     """TAPA frequency of the bias and VCO alone at each differential control, VB at vb, VOP and VON around common."""
     dwell = (VCO_SETTLE_CYCLES + VCO_MEASURE_CYCLES + 1) / (VCO_SLOWEST * target)

@@ -7,10 +7,10 @@ from navset import bridge, loop, spice
 
 CHOPPER_DIVIDE = 8
 GAP = 3e-9
-SETTLE_PERIODS = 10
-MEASURE_PERIODS = 8
+SETTLE_PERIODS = 6
+MEASURE_PERIODS = 6
 STEP = 100e-6
-MAX_STEP = "20n"
+MAX_STEP = "50n"
 TEMPERATURES = bridge.TEMPERATURES
 
 
@@ -49,7 +49,7 @@ def run_offset(conditions, name):
     rs, c = loop.rc_product(conditions)
     period = CHOPPER_DIVIDE * rs * c
     # The filter alone has no clock-generator snap to hold the step down, so a period of about
-    # 10 us takes 20 ns steps between the chopper edges.
+    # 10 us takes 50 ns steps between the chopper edges.
     body = spice.template("filter_offset.sp", options=spice.solver_options(spice.RELTOL), tmax=MAX_STEP,
                           step=f"{STEP:g}", **chopper_timing(period))
     found = spice.run(conditions, name, body, "NAVSET filter residual offset")

@@ -1,6 +1,6 @@
 # Loop filter
 
-The loop filter is a chopped, fully differential telescopic OTA that integrates VA − VB into Co. An NMOS pair with an rhigh degeneration resistor Rd between its sources drives NMOS cascodes, PMOS cascodes and degenerated PMOS loads. The input chopper swaps VA and VB, and the demodulators sit at the cascode sources. A continuous-time CMFB holds VOP and VON at 0.6·VDDA, the VCO's input level.
+The loop filter is a chopped, fully differential telescopic OTA that integrates VA − VB into Co. An NMOS pair with an rhigh degeneration resistor Rd between its sources drives NMOS cascodes, PMOS cascodes and degenerated PMOS loads. The input chopper swaps VA and VB, and the demodulators sit at the cascode sources. A continuous-time CMFB holds VOP and VON at 0.55·VDDA, the VCO's input level (0.6·VDDA in the first cut; the note "Wide single gates and the filter's gain at 125 °C" says why it moved).
 
 ## How Gm follows 1/Rs
 
@@ -19,7 +19,7 @@ At ss, 1.08 V and 125 °C only 0.42 V is left between the outputs and VDDA, and 
 - Because vcp follows the loads' own gate voltage, the loads keep 20 to 65 mV above their saturation voltage at every corner and temperature, and the cascodes get the rest.
 - The loads are W/L 4 (16 µm by 4 µm), near weak inversion, so their saturation voltage stays low at 125 °C.
 - Each load has an rhigh in its source (XRla, XRlb, 56 kΩ, 30 mV at typical). With gm·R near 0.6 it takes about half of the loads' noise power and raises their output resistance, at the cost of the drop.
-- The cascodes are 48 µm by 3 µm, long for their gm/gds close to the edge of saturation.
+- The PMOS cascodes are single 10 µm by 3 µm gates, long for their gm/gds close to the edge of saturation (48 µm in the first cut, which the model did not carry as drawn; see the note "Wide single gates and the filter's gain at 125 °C").
 
 ## Other parts
 
@@ -31,13 +31,13 @@ At ss, 1.08 V and 125 °C only 0.42 V is left between the outputs and VDDA, and 
 | CMFB | XMca, XMcb, XMcr, XMct, XRct | Tail is a Widlar copy of the pair's tail with its own resistor |
 | CMFB mirror input | XMdl, XRdl | 1/20 of the loads, with the same source drop; 3.35 µm by 16 µm so that the ratio holds within 5 % |
 | CMFB feedforward | XCf1, XCf2 | 0.5 pF from each output to vlg, above the pole of the load gates |
-| Common-mode reference | XMhd, XRv1, XRv2 | vref = 0.6·VDDA, 50 nA |
+| Common-mode reference | XMhd, XRv1, XRv2 | vref = 0.55·VDDA, 50 nA |
 | Preset | XMpp | PMOS only, 64 kΩ at ss_cold, outputs equal within a few µs |
 | Power-down | XMkc and the PD header | pref to VDDA turns the PMOS mirrors off, and IBF low turns every NMOS mirror off |
 
-The input chopper switches are 1.6 µm wide. At 0.8 µm they made 48 % of the noise power at ss_cold, where VA and VB sit at VDDA/2 and both halves are weak. The net charge that a switch pair injects into a 16 pF node is about 0.5 fC per edge at 1.6 µm (0.24 fC at 0.8 µm, tt).
+The first cut's input chopper was CMOS, 1.6 µm a switch. At 0.8 µm they made 48 % of the noise power at ss_cold, where VA and VB sit at VDDA/2 and both halves are weak. The net charge that a switch pair injects into a 16 pF node is about 0.5 fC per edge at 1.6 µm (0.24 fC at 0.8 µm, tt).
 
-The block holds 55 MOS and 11 rhigh instances.
+The block holds 51 MOS and 11 rhigh instances.
 
 ## Co
 
@@ -114,3 +114,5 @@ The loop's preset operating point (a plain .op of bias, filter and VCO with the 
 ## Open
 
 The gain at 125 °C falls quickly once the outputs swing beyond ±0.12 V differential (table above). If the VCO needs a larger control voltage at hot corners to lock, the gain at the lock point is lower than the row's figure at zero output. The power-down current and the wake-up time of the filter rose with the wider loads, both well inside their rows for the whole core.
+
+The input chopper is now NMOS only, 2 µm by 0.13 µm a switch, because the CMOS switches' n-wells leaked into VA and VB at 125 °C (the note "Near-lock start and the lock offset at 125 °C").

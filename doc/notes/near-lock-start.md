@@ -18,8 +18,17 @@ The other 18 runs started 9 to 74 ppm from their final frequency. The lock run a
 
 ## Cause
 
-The start target is the bridge-alone balance (navset/bridge.py), which loads VA and VB with a 60 fF stand-in for the filter's input. The trial periods set the VCO's control so that the loop runs at that frequency. At 27 °C and −40 °C the whole loop then locks within 60 ppm of that balance. At 125 °C at the tt and ss corners it locks 220 to 440 ppm above it, and the start misses by that much. Something the filter adds at 125 °C (its input chopper's switches on VA and VB, or its input devices' gate current) moves the loop's lock point away from the bridge's own balance. The cause is not isolated yet. It also shows in the loop error: at tt the run at 125 °C reads f·Rs·C = 1.003012 against 1.002749 for the bridge alone at balance (bridge_balance), and loop_temp gives −234 ppm against −67 ppm for the bridge alone.
+The start target is the bridge-alone balance (navset/bridge.py), which loads VA and VB with a 60 fF stand-in for the filter's input. At 27 °C and −40 °C the whole loop locked within 60 ppm of that balance, and at 125 °C at the tt and ss corners 220 to 440 ppm above it. The filter_offset bench, which drives the filter from the bridge's own DC source impedances (667 kΩ on VA, 333 kΩ on VB) with the chopper running, showed why. At tt and 125 °C the filter's input settled at VA − VB = −100.1 µV, against +8.4 µV at −40 °C and +15.0 µV at 27 °C (schematic, no mismatch). With both sources at a few ohms the same run gave +0.6 µV, so the offset came from DC current that the filter's inputs drew, not from the chopper's charge. An operating point at 125 °C showed 392 pA flowing into each of VA and VB, almost all of it from the n-wells of the input chopper's four PMOS switches, which sit at VDDA and leak about 100 pA into each p+ diffusion at 125 °C. Both inputs take the same current, but node A's source impedance is twice node B's, so VA ends 130 µV below VB. That is 330 ppm of f·Rs·C, and it also made up −169 ppm of the loop error at tt (its share of the line through −40 and 125 °C).
 
 ## Fix
 
-Not fixed in this round. Every near-lock bench prints start_ppm (the final against the start target) and first_ppm, and signoff/pending lists the miss as near_lock_start. The runs still settle within 100 loop cycles. Two ways forward are open: predict the offset from the filter's output drift over a whole chopper period of the trial run, or find and remove the filter's contribution at 125 °C, which would also take that share out of the loop error.
+The input chopper is NMOS only, 2 µm by 0.13 µm a switch. NMOS diffusions leak into the substrate at about 1 pA at 125 °C. filter_offset at tt now gives +10.1, +12.1 and +19.0 µV at −40, 27 and 125 °C, so the filter's residual offset moves the lock by at most 63 ppm from the bridge alone, and its share of the loop error is +5.5 ppm. The input noise at ss_cold is 101.4 nV/√Hz against 104.3 nV/√Hz with the CMOS switches (filter_ac, schematic). Two other fixes were run at tt and set aside:
+
+| Input chopper | Offset at −40, 27, 125 °C | Share of the loop error | Why not |
+|---|---|---|---|
+| CMOS, 1.6 µm each (first cut) | +8.4, +15.0, −100.1 µV | −169 ppm | well leakage |
+| CMOS with two PMOS replicas on VB | +8.2, +14.6, +32.2 µV | +11.2 ppm | cancels only as well as the replica leakage matches |
+| NMOS, 4 µm | +18.8, +24.3, +42.2 µV | +13.3 ppm | twice the channel charge of the 2 µm switch |
+| NMOS, 2 µm (the design) | +10.1, +12.1, +19.0 µV | +5.5 ppm | |
+
+A whole-loop loop_temp run at tt with the 4 µm NMOS chopper started its 125 °C run 35 ppm from the final frequency where the CMOS chopper had started 235 ppm away; it was stopped once the filter_offset runs had chosen the 2 µm switch.
