@@ -111,6 +111,8 @@ def ideal_balance(k=CF_UNITS, windows=CLOCK_WINDOWS):
 TAP_RISES = {"tapa": 0.0, "tapb": 3 / 9, "tapc": 4 / 9, "tapd": 8 / 9}
 TAP_DUTY = 0.5
 RING_RAMP = 20e-9
+CLOCK_RAMP = 1e-9
+BENCH_WINDOWS = {"tapa": (0.0, TAP_DUTY), "ph1": CLOCK_WINDOWS[0], "ph2": CLOCK_WINDOWS[1]}
 START_PHASE = 0.9
 RUN_CYCLES = 8
 SKIP_CYCLES = 2
@@ -168,6 +170,28 @@ def tap_pulses(period, ramp=RING_RAMP, duty=TAP_DUTY, phase=START_PHASE):
             raise BridgeError(f"{tap} has an edge {edge * period:.3g} s after the start, inside its own ramp")
         pulses[tap] = f"{first} {second} {delay:.12g} {ramp:.6g} {ramp:.6g} {width:.12g} {period:.12g}"
     return pulses, ((0.0 - phase) % 1.0) * period
+
+
+def window_pulses(period, windows, ramp=CLOCK_RAMP, phase=START_PHASE):
+    """Pulse fields of bench clock sources, each high inside its (rise, fall) window of the period.
+
+    Windows are fractions of the period from TAPA's rise, and the cycle is at phase at t = 0.
+    Returns {name: 'V1 V2 TD TR TF PW PER'}.
+    """
+    pulses = {}
+    for name, (rise, fall) in windows.items():
+        duty = fall - rise
+        if not 0 < duty < 1 or not 0 < ramp < min(duty, 1 - duty) * period:
+            raise BridgeError(f"{name} window {rise:g} to {fall:g} and ramp {ramp:g} s do not fit a {period:g} s period")
+        if (phase - rise) % 1.0 < duty:
+            edge, first, second, width = (fall - phase) % 1.0, "{vddd}", "0", (1 - duty) * period - ramp
+        else:
+            edge, first, second, width = (rise - phase) % 1.0, "0", "{vddd}", duty * period - ramp
+        delay = edge * period - ramp / 2
+        if delay <= 0:
+            raise BridgeError(f"{name} has an edge {edge * period:.3g} s after the start, inside its own ramp")
+        pulses[name] = f"{first} {second} {delay:.12g} {ramp:.6g} {ramp:.6g} {width:.12g} {period:.12g}"
+    return pulses
 
 
 def integral(t, v, start, stop):
@@ -236,12 +260,14 @@ def steady_state(va_starts, means, skip=SKIP_CYCLES):
     return float(start), float(gain * start + mean_offset), float(decay)
 
 
-def balance_run(conditions, name, product, rc, va, cycles=RUN_CYCLES, reltol=spice.RELTOL):
+def balance_run(conditions, name, product, rc, va, cycles=RUN_CYCLES, reltol=spice.RELTOL, clocked=False):
     """One run of the bridge and clock generator at f*Rs*C = product, node A preset at va.
 
     The run starts from an operating point with node A held at va rather than with uic, because
     uic starts the rhigh model's inner nodes at 0 V, and the end capacitance behind them would
-    pull node A and node B away from their presets. Deck text is in bench/bridge_balance.sp.
+    pull node A and node B away from their presets. Deck text is in bench/bridge_balance.sp, or
+    with clocked in bench/bridge_clocked.sp, where bench sources give PH1 and PH2 in their
+    nominal windows in place of the clock generator.
     """
     frequency = product / rc
     period = 1.0 / frequency
@@ -249,9 +275,13 @@ def balance_run(conditions, name, product, rc, va, cycles=RUN_CYCLES, reltol=spi
     stop = first_rise + (cycles + 0.5) * period
     before = spice.CPU.get(name, 0.0)
 
-    body = spice.template("bridge_balance.sp", va=f"{va:.9g}", options=spice.solver_options(reltol),
+    deck, title = "bridge_balance.sp", "NAVSET bridge and clock generator"
+    if clocked:
+        pulses = window_pulses(period, BENCH_WINDOWS)
+        deck, title = "bridge_clocked.sp", "NAVSET bridge on bench clocks"
+    body = spice.template(deck, va=f"{va:.9g}", options=spice.solver_options(reltol),
                           tmax=spice.MAX_STEP, stop=f"{stop:.9g}", wave=f"{name}_wave.txt", **pulses)
-    spice.run(conditions, name, body, "NAVSET bridge and clock generator")
+    spice.run(conditions, name, body, title)
     cpu = spice.CPU[name] - before
 
     # measure the settling cycles
@@ -293,7 +323,7 @@ def crossing(first, second):
     return x, start
 
 
-def balance(conditions, name="balance", span=SPAN, cycles=RUN_CYCLES, reltol=spice.RELTOL):
+def balance(conditions, name="balance", span=SPAN, cycles=RUN_CYCLES, reltol=spice.RELTOL, clocked=False):
     """Balance of the bridge and clock generator at these conditions.
 
     A first run at the ideal balance and a second beyond the balance that the first points
@@ -307,14 +337,14 @@ def balance(conditions, name="balance", span=SPAN, cycles=RUN_CYCLES, reltol=spi
     ideal = ideal_balance()
 
     # run at the ideal balance
-    first = balance_run(conditions, f"{name}_1", ideal, rs * c, preset_for(ideal, conditions.vdd), cycles, reltol)
+    first = balance_run(conditions, f"{name}_1", ideal, rs * c, preset_for(ideal, conditions.vdd), cycles, reltol, clocked)
 
     # run beyond the balance that the first run points to
     head = 2 * first.vb
     step = first.mean / (head / (1 + ideal) ** 2)
     product = ideal + math.copysign(max(2 * abs(step), span), step)
     va = preset_for(product, head) + first.start - head * periodic_node_a(ideal)[0]
-    second = balance_run(conditions, f"{name}_2", product, rs * c, va, cycles, reltol)
+    second = balance_run(conditions, f"{name}_2", product, rs * c, va, cycles, reltol, clocked)
     runs = (first, second)
 
     # interpolate the balance
@@ -367,16 +397,17 @@ def bench_balance(conditions):
 
 
 def bench_mismatch(conditions):
-    """One mismatch sample: balance at -40, 27 and 125 C at 1.2 V.
+    """One mismatch sample: balance at -40, 27 and 125 C at 1.2 V, on bench clocks.
 
     Every run of the sample draws the same mismatch, so the balance against the ideal bridge
     at 27 C gives the sample's constant offset, and the line through -40 and 125 C its share
-    of the loop error.
+    of the loop error. Bench clocks stand in for the clock generator, whose own mismatch
+    moves only the non-overlap, and which costs twice the bridge's CPU.
     """
     products = []
     for temp in TEMPERATURES:
         here = conditions.at(temp=temp, vdd=1.2)
-        products.append(report(balance(here, f"balance_{tag(temp)}".rstrip("_")), tag(temp)))
+        products.append(report(balance(here, f"balance_{tag(temp)}".rstrip("_"), clocked=True), tag(temp)))
     print(f"balance_ppm = {(products[1] / ideal_balance() - 1) * 1e6:.5g}")
     print(f"line_error_ppm = {loop.line_error_ppm(TEMPERATURES, products):.5g}")
 

@@ -305,3 +305,49 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert bridge.main([]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+def parse_pulse(text, vddd=1.2):
+    first, second, delay, rise, fall, width, period = text.split()
+    level = {"0": 0.0, "{vddd}": vddd}
+    return level[first], level[second], float(delay), float(rise), float(width), float(period)
+
+
+def level_at(text, time, vddd=1.2):
+    """Level of a pulse source at a time away from its edges."""
+    first, second, delay, ramp, width, period = parse_pulse(text, vddd)
+    if time < delay:
+        return first
+    into = (time - delay) % period
+    return second if ramp <= into < ramp + width else first
+
+
+def test_window_pulses_are_high_inside_their_windows_only():
+    period = 1e-6
+    windows = {"ph1": (0.0, 3 / 9), "ph2": (4 / 9, 8 / 9), "tapa": (0.0, 0.5)}
+    pulses = bridge.window_pulses(period, windows, ramp=1e-9, phase=0.9)
+    first_rise = 0.1 * period
+    for name, (rise, fall) in windows.items():
+        for fraction in np.linspace(0.02, 0.98, 49):
+            time = first_rise + period + fraction * period
+            inside = rise + 0.01 < fraction < fall - 0.01
+            outside = fraction < rise - 0.01 or fraction > fall + 0.01
+            if inside:
+                assert level_at(pulses[name], time) == 1.2, (name, fraction)
+            elif outside:
+                assert level_at(pulses[name], time) == 0.0, (name, fraction)
+
+
+def test_window_pulses_start_high_inside_a_window_that_holds_the_start():
+    pulses = bridge.window_pulses(1e-6, {"late": (0.8, 0.95)}, ramp=1e-9, phase=0.9)
+    first, second, delay, _, width, _ = parse_pulse(pulses["late"])
+    assert (first, second) == (1.2, 0.0)
+    assert delay == pytest.approx(0.05e-6 - 0.5e-9)
+    assert width == pytest.approx(0.85e-6 - 1e-9)
+
+
+def test_window_pulses_refuse_a_ramp_longer_than_the_window():
+    with pytest.raises(bridge.BridgeError):
+        bridge.window_pulses(1e-6, {"ph1": (0.0, 0.001)}, ramp=2e-9)
+    with pytest.raises(bridge.BridgeError):
+        bridge.window_pulses(1e-6, {"ph1": (0.5, 0.4)}, ramp=1e-9)
