@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of NAVSET was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it. A second review of the plan added four cases, a review of the first build added eight (B1 to B8), and a review of the revised plan five more (R1 to R5). Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every figure comes from the schematic (no layout exists yet) and names the run that made it. "CI" means the sign-off run of signoff/navset.toml that .ci/run makes, whose figures the README lists.
+The plan of NAVSET was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it. A second review of the plan added four cases, a review of the first build added eight (B1 to B8), a review of the revised plan five more (R1 to R5), and the corner and layout round four (L1 to L4). Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every figure names the run that made it and comes from the schematic unless it says extracted. "CI" means the sign-off run of signoff/navset.toml that .ci/run makes, whose figures the README lists.
 
 Findings of the first review
 ----------------------------
@@ -179,3 +179,37 @@ Cases of the review of the revised plan
      - minor
      - Co sized from the measured Gm·Rs (5.36) and Kv (1.3 /V): 32 units, Ceff 33.75 units of C.
      - loop_gain at every corner in CI.
+
+Cases of the corner and layout round
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - L1
+     - A Cf unit whose top plate is left off node A's strap loop leaves Cf at 15 units. The ideal bridge then balances 259 ppm higher, a constant that the lock row (2 %) and the loop error line would both pass.
+     - blocks every figure of the drawn bridge
+     - LVS of the drawn bridge against its schematic.
+     - The planted fault tests/faults/bridge_cf_unit_open.patch, run by signoff/navset_bridge.toml, fails LVS (one cap_cmim top plate unmatched).
+   * - L2
+     - At 125 °C the whole loop locked 220 to 440 ppm above the bridge alone, and most of the loop error came from there.
+     - costs loop_error and every near-lock start at 125 °C
+     - The filter's input chopper is NMOS only. The CMOS switches' n-wells at VDDA leaked about 0.4 nA into each of VA and VB at tt and 125 °C, and node A's source impedance is twice node B's.
+     - filter_offset (samples = 10 in CI, row mismatch_offset_line) and, without mismatch, +10.1, +12.1 and +19.0 µV at −40, 27 and 125 °C against +8.4, +15.0 and −100.1 µV before. The note "Near-lock start and the lock offset at 125 °C".
+   * - L3
+     - The schematic's 48 µm single-gate PMOS cascodes carried a fifth of the current per µm that their fingered layout carries, so the drawn filter had 71 dB at tt and 125 °C.
+     - blocks filter_dc_gain on the extracted filter
+     - Single 10 µm cascode gates and the outputs at 0.55·VDDA.
+     - filter_gain in signoff/navset_filter.toml (extracted): at least 81.9 dB. The note "Wide single gates and the filter's gain at 125 °C".
+   * - L4
+     - The VCO's free-running frequency at ss, 1.08 V, −40 °C was 0.85 of 1/(Rs·C), because its mirrors were ratioed by width and their weak-inversion units followed their drain voltage.
+     - blocks wakeup_time at ss_cold
+     - Cascoded mirrors of equal units, 10 for the centre diode, 7 for the fixed share and 3 for each steering tail.
+     - vco_free at every corner and at −40 and 125 °C, 1.08 and 1.32 V (row vco_tracking): 0.963 to 1.051. The note "VCO tracking".
+

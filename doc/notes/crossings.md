@@ -32,8 +32,8 @@ Every block works at every crossing. Two figures miss the limits that the sign-o
 
 ## Filter gain at ff_hot_low
 
-The filter's DC gain falls to 75.6 dB. At 125 °C the fast devices need less gate drive but leak more through the output cascodes, and at 1.08 V the PMOS cascodes and loads are left with less headroom than at ff_hot's 1.32 V, so the output resistance falls. At 75.6 dB a control of ±0.1 V moves the lock by about 55 ppm instead of 33, which stays inside the loop error budget's 35 ppm only at the centre of the control range. It is not mended in this round and stands in signoff/pending as crossing_ff_hot_low.
+The filter's DC gain falls to 75.6 dB. At 125 °C the fast devices need less gate drive but leak more through the output cascodes, and at 1.08 V the PMOS cascodes and loads are left with less headroom than at ff_hot's 1.32 V, so the output resistance falls. At 75.6 dB a control of ±0.1 V moves the lock by about 55 ppm instead of 33, which stays inside the loop error budget's 35 ppm only at the centre of the control range. The filter has since been rebuilt (NMOS-only input chopper, single-gate 10 µm cascodes, outputs at 0.55·VDDA, the note "Wide single gates and the filter's gain at 125 °C"). The same crossing on the extracted filter of commit b9dfb0f gives 73.6 dB, so the miss stands. It is not mended in this round and stands in signoff/pending as crossing_ff_hot_low.
 
 ## Loop gain at ff_hot_low
 
-Gm·Rs falls to 4.63 and Kv to 1.17 /V, and VDDA/4 is 10 % lower than at 1.32 V, so K/(f/16) is 0.69 and the loop is 31 % slower than nominal. The phase margin rises to 69.5°, so the loop is stable, but wake-up at this crossing would take about 30 % more loop cycles than at ff_hot. It stands in signoff/pending with the filter gain.
+Gm·Rs falls to 4.63 and Kv to 1.17 /V, and VDDA/4 is 10 % lower than at 1.32 V, so K/(f/16) is 0.69 and the loop is 31 % slower than nominal. The phase margin rises to 69.5°, so the loop is stable, but wake-up at this crossing would take about 30 % more loop cycles than at ff_hot. With the rebuilt filter and VCO (extracted filter, commit b9dfb0f) Gm·Rs is 4.49, Kv 1.25 /V and the deviation 29.2 %, at 68.8° of margin. It stands in signoff/pending with the filter gain.
