@@ -1,10 +1,14 @@
 # NAVSET build and verification
 
 PYTHON_BASE ?= python3
+
+# Python with the klayout module for the layout scripts, found before the venv joins PATH
+ifndef PYTHON_EXE
+PYTHON_EXE := $(shell command -v python3)
+endif
 VENV := build/venv
 
 # layouts of the drawn blocks, written by their klayout.db scripts
-PYTHON_EXE ?= python3
 LAYOUTS := build/layout/navset_bridge.gds build/layout/navset_filter.gds
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -19,7 +23,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # main job: the loop at typical from near lock, with its frequency, f*Rs*C and CPU per loop cycle
-lock: $(VENV)/ready
+lock: $(VENV)/ready $(LAYOUTS)
 	signoff sim signoff/navset.toml lock --corner tt
 
 # unit tests of the meter and the bench arithmetic
@@ -29,7 +33,7 @@ test: $(VENV)/ready
 # one bench at one corner, for example make bench BENCH=powerdown CORNER=ff_hot
 BENCH ?= lock
 CORNER ?= tt
-bench: $(VENV)/ready
+bench: $(VENV)/ready $(LAYOUTS)
 	signoff sim signoff/navset.toml $(BENCH) --corner $(CORNER)
 
 # whole sign-off; SIGNOFF OPEN passes with every open item listed in signoff/pending
