@@ -182,10 +182,10 @@ rn.nmos(0.15, 0.13, 1, 'pdn', 'PD', 'VSS')
 rn.nmos(0.15, 0.13, 1, 'pren', 'PRE', 'VSS')
 rn.nmos(0.15, 0.13, 1, 'chopn', 'CHOP', 'VSS')
 rn.nmos(0.15, 0.13, 1, 'chopbn', 'CHOPB', 'VSS')
-rn.nmos(2, 0.13, 1, 'VA', 'CHOP', 'g1')
-rn.nmos(2, 0.13, 1, 'VA', 'CHOPB', 'g2')
-rn.nmos(2, 0.13, 1, 'VB', 'CHOPB', 'g1')
-rn.nmos(2, 0.13, 1, 'VB', 'CHOP', 'g2')
+# Space the switches 1 um further apart so that no clock stub runs close beside a gate stub.
+for drain, gate, source in (('VA', 'CHOP', 'g1'), ('VA', 'CHOPB', 'g2'), ('VB', 'CHOPB', 'g1'), ('VB', 'CHOP', 'g2')):
+    rn.x += 1.0
+    rn.nmos(2, 0.13, 1, drain, gate, source)
 rn.end_ptap()
 
 # input pair, tail, degeneration halves and tail resistor about one centre
@@ -305,15 +305,21 @@ def tracks(channel, extra):
         spans[net] = (min(xs), max(xs))
     # Give the chopper inputs two neighbouring tracks of one span next to VSS, then the outputs two
     # tracks between the rails, so that each output sees the other and one quiet rail.
-    result, ends = {}, []
-    for group in (('VA', 'VB'), ('VSS', 'VOP', 'VON', 'VDDA')):
+    # The pair gates g1 and g2 run between VSS shield tracks, away from the chopper clocks, so that
+    # a clock edge kicks neither gate.
+    result, ends, shields = {}, [], []
+    gates = ('VSS', 'g1', 'VSS', 'g2', 'VSS') if 'g1' in spans else ('VSS',)
+    for group in (('VA', 'VB'), gates, ('VOP', 'VON', 'VDDA')):
         shared = [net for net in group if net in spans]
         if not shared:
             continue
         x0 = min(spans[net][0] for net in shared)
         x1 = max(spans[net][1] for net in shared)
         for net in shared:
-            result[net] = (len(ends), x0, x1)
+            if net in result:
+                shields.append(len(ends))
+            else:
+                result[net] = (len(ends), x0, x1)
             ends.append(float('inf'))
     for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1]):
         if net in result:
@@ -326,7 +332,7 @@ def tracks(channel, extra):
             ends.append(0)
         ends[t] = x1
         result[net] = (t, x0, x1)
-    return result, len(ends)
+    return result, len(ends), shields
 
 
 # place each link between the channels where the net's pins in both rows overlap, 2 um from any other
@@ -345,8 +351,8 @@ extra_n = {net: [x] for net, x in link_x.items()}
 extra_p = {net: [x] for net, x in link_x.items()}
 for net, x in risers:
     extra_p.setdefault(net, []).append(x)
-track_n, count_n = tracks('n', extra_n)
-track_p, count_p = tracks('p', extra_p)
+track_n, count_n, shields_n = tracks('n', extra_n)
+track_p, count_p, shields_p = tracks('p', extra_p)
 base_n = 1.6
 base_p = base_n + 0.7 * count_n + 1.0
 row_p_y = base_p + 0.7 * count_p + 1.2
@@ -362,14 +368,21 @@ for channel in 'np':
             print(f'warning: {channel} stubs at {a:.2f} and {b:.2f} too close')
 
 # stubs, tracks and links
+shield_y = {'n': [base_n + 0.7 * t for t in shields_n], 'p': [base_p + 0.7 * t for t in shields_p]}
 for channel, net, x, y in stubs:
     y = y + row_p_y if channel == 'p' else y
     ty = track_y[channel][net]
     wire(3, x, y, x, ty)
     via(x, ty, 3, 4)
+    for sy in shield_y[channel] if net == 'VSS' else []:
+        wire(3, x, ty, x, sy)
+        via(x, sy, 3, 4)
 for channel, table in (('n', track_n), ('p', track_p)):
     for net, (t, x0, x1) in table.items():
         wire(4, x0, track_y[channel][net], x1, track_y[channel][net])
+        if net == 'VSS':
+            for sy in shield_y[channel]:
+                wire(4, x0, sy, x1, sy)
 for net, x in link_x.items():
     via(x, track_y['n'][net], 4, 5)
     via(x, track_y['p'][net], 4, 5)

@@ -42,12 +42,27 @@ The bridge compares the charge that C removes from node A at every cycle with th
 
 | Block | Ports | Contents |
 |---|---|---|
-| navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs (1.33 MΩ), R1 and R2 as one rhigh instance each of 3 µm wide units, C and 16 Cf units of 1 pF cap_cmim, NMOS T-switches sequenced from PH2 by four NOR gates, C held empty whenever PH2 is low, the sharing switch's middle node parked on its own copy of VB, PMOS power-down header |
-| navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON | Chopped telescopic OTA, NMOS pair with rhigh degeneration and a two-stage Widlar tail, regulated NMOS cascodes, tracking PMOS cascode bias, CMFB to 0.6·VDDA with its own probe sources for the stability bench, Co of 32 units of 1 pF |
+| navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs (1.33 MΩ), R1 and R2 of 16 interleaved rhigh units 3 µm wide (one instance each in the schematic), C and 16 Cf units of 1 pF cap_cmim in one array with C in the middle, NMOS T-switches sequenced from PH2 by four NOR gates, C held empty whenever PH2 is low, the sharing switch's middle node parked on its own copy of VB, PMOS power-down header. Drawn. |
+| navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON CMO CMI | Chopped telescopic OTA with an NMOS-only input chopper, NMOS pair with rhigh degeneration and a two-stage Widlar tail, regulated NMOS cascodes, tracking PMOS cascode bias, CMFB to 0.55·VDDA whose amplifier output (CMO) and load gates (CMI) are two ports that navset_core joins, Co of 32 units of 1 pF. Drawn. |
 | navset_bias | VDDA VSS IBIAS PD IBF IBV | IBIAS diode behind a PMOS switch that PD opens, 0.2 µA sink for the VCO |
-| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv, degenerated steering pair, 9 current-starved stages with 106 fF cap_cmim loads at f, four tap restorers on VDDD |
+| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv, cascoded mirrors of equal units (10 for the centre current, 7 for the fixed share, 3 for each steering tail), degenerated steering pair, 9 current-starved stages with 101 fF cap_cmim loads at f, four tap restorers on VDDD |
 | navset_clkgen | VDDD VSS TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT | 72 MOS of static hand-written logic: PH1 = TAPA and not TAPB, PH2 = TAPC and not TAPD, a synchronous divide by 8 of static two-phase latches, break-before-make chopper outputs, FOUT buffer |
 | navset_core | VDDA VDDD VSS IBIAS PD PRE FOUT | The five blocks and their wire loads |
+
+## Layout
+
+The bridge and the filter are drawn by one klayout.db script each (layout/navset_bridge.py, layout/navset_filter.py), which places the kit's PCells one at a time and wires them with plain shapes. `make layout` writes the GDS under build/layout. Both pass DRC in the kit's KLayout deck and LVS against their schematics in signoff/navset_bridge.toml and signoff/navset_filter.toml, each with one row judged on the extraction.
+
+| Block | Size | Area | Drawing |
+|---|---|---|---|
+| navset_bridge | 408.2 µm × 409.3 µm | 0.1671 mm² | doc/layout_navset_bridge.png |
+| navset_filter | 961.2 µm × 280.5 µm | 0.2696 mm² | doc/layout_navset_filter.png |
+
+In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1 Rs R2 Rs R1 Rs R2 Rs, mirrored about the middle, with a dummy at each end. C sits in the middle of a 9 × 5 array of cap_cmim units with the 16 Cf units around it and a ring of dummies, and the sharing T-switch lies under the unit beside C, so the switched plate carries 9.9 fF of wiring. In the filter the input pair and its tails are 2 µm units in the order T A B T T B A T, the degeneration halves are placed A B and B A on either side, and Co with the common-mode units forms one 12 × 6 array with a ring of dummies.
+
+![navset_bridge](doc/layout_navset_bridge.png)
+
+![navset_filter](doc/layout_navset_filter.png)
 
 ## Results
 
@@ -79,15 +94,17 @@ The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slo
 
 ## Simulation cost
 
-Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The loop holds 238 kit MOS and 18 rhigh instances:
+Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The loop benches simulate the bridge's extraction and the other blocks' schematics:
 
-| Block | MOS | rhigh | cap_cmim |
-|---|---|---|---|
-| navset_bias | 7 | 0 | 0 |
-| navset_bridge | 26 | 5 | 17 |
-| navset_filter | 55 | 11 | 40 |
-| navset_vco | 78 | 2 | 10 |
-| navset_clkgen | 72 | 0 | 0 |
+| Block in the loop | MOS | rhigh | cap_cmim | Wiring capacitors |
+|---|---|---|---|---|
+| navset_bias (schematic) | 7 | 0 | 0 | 1 |
+| navset_bridge (extracted) | 26 | 26 (16 units, 2 dummies, 8 park units) | 45 (17 and 28 dummies) | 302 |
+| navset_filter (schematic) | 51 | 11 | 40 | 0 |
+| navset_vco (schematic) | 101 | 2 | 10 | 5 |
+| navset_clkgen (schematic) | 72 | 0 | 0 | 28 |
+
+The extracted filter holds 147 rhigh units and about 1 900 wiring capacitors, so it is judged on its own in signoff/navset_filter.toml and the loop keeps its schematic (pending as loop_filter_extracted). That schematic lost its few femtofarads of wire loads when the filter was drawn.
 
 In the clean-clone CI run the lock bench at tt took 8.33 CPU-s per loop cycle (cpu_per_cycle_s, the loop run's CPU over its loop cycles, against the budget of 12) and 1 521 time points per loop cycle, with eight benches sharing the machine; alone it took 8.85 CPU-s per loop cycle (make lock below), so the figure moves by several per cent from run to run. A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, an operating point and one or two trial periods of the loop, about 150 to 250 CPU-s, and then runs the loop until three chopper-period averages agree (25 to 97 loop cycles).
 
