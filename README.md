@@ -94,17 +94,17 @@ The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slo
 
 ## Simulation cost
 
-Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The loop benches simulate the bridge's extraction and the other blocks' schematics:
+Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The loop benches simulate every block's schematic. The bridge and the filter are judged on their extraction only in their own configurations (pending as loop_extraction):
 
-| Block in the loop | MOS | rhigh | cap_cmim | Wiring capacitors |
+| Block in the loop | MOS | rhigh | cap_cmim | Wire loads |
 |---|---|---|---|---|
-| navset_bias (schematic) | 7 | 0 | 0 | 1 |
-| navset_bridge (extracted) | 26 | 26 (16 units, 2 dummies, 8 park units) | 45 (17 and 28 dummies) | 302 |
-| navset_filter (schematic) | 51 | 11 | 40 | 0 |
-| navset_vco (schematic) | 101 | 2 | 10 | 5 |
-| navset_clkgen (schematic) | 72 | 0 | 0 | 28 |
+| navset_bias | 7 | 0 | 0 | 1 |
+| navset_bridge | 26 | 5 | 17 | 0 |
+| navset_filter | 51 | 11 | 40 | 0 |
+| navset_vco | 101 | 2 | 10 | 5 |
+| navset_clkgen | 72 | 0 | 0 | 28 |
 
-The extracted filter holds 147 rhigh units and about 1 900 wiring capacitors, so it is judged on its own in signoff/navset_filter.toml and the loop keeps its schematic (pending as loop_filter_extracted). That schematic lost its few femtofarads of wire loads when the filter was drawn.
+The extracted bridge holds 26 rhigh units (16 units, 2 dummies and 8 units of the park divider), 45 cap_cmim units (28 of them dummies) and 302 wiring capacitors, and a bridge-alone run on it took 64.9 CPU-s against 49.8 for the schematic (the same 8.5 loop cycles, idle machine). The extracted filter holds 147 rhigh units and about 1 900 wiring capacitors. A clean-clone CI run with the extracted bridge in the loop (commit 0f32d3e) took 21.7 CPU-s per loop cycle at tt with the machine oversubscribed and was stopped after 41 minutes, because it was heading well past 90 minutes. The bridge's and the filter's schematics lost their few femtofarads of wire loads when they were drawn.
 
 In the clean-clone CI run the lock bench at tt took 8.33 CPU-s per loop cycle (cpu_per_cycle_s, the loop run's CPU over its loop cycles, against the budget of 12) and 1 521 time points per loop cycle, with eight benches sharing the machine; alone it took 8.85 CPU-s per loop cycle (make lock below), so the figure moves by several per cent from run to run. A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, an operating point and one or two trial periods of the loop, about 150 to 250 CPU-s, and then runs the loop until three chopper-period averages agree (25 to 97 loop cycles).
 

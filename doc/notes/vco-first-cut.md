@@ -20,6 +20,6 @@ Running the ring at f did not halve the time points per loop cycle. The ring's s
 
 Near-lock runs at tt and −40 °C jittered by ±1 % from cycle to cycle and never settled. The bias and VCO alone at zero control showed why: after about 15 µs, X and the other nodes of the centre-current amplifier's loop began to alternate from one ring cycle to the next with growing amplitude, so the loop around the amplifier, the pass device and Rv had too little phase margin there. Its dominant pole was 0.1 pF of cap_cmim at the amplifier's output. With 0.4 pF (XCOUT, a 16.3 µm square) the same 30 µs run holds every period within 0.01 ns. The loop has no stability bench of its own yet, and it stands in the pending list.
 
-## Open
+## Later: tracking
 
-The free-running frequency does not track 1/(Rs·C) within ±10 % at ss_cold, because the starved stages switch at a threshold that moves with the cold, slow transistors, and the mirrors are ratioed by width, which the kit's weak-inversion lv NMOS do not follow. Both stand in the pending list for the next round.
+The first cut's free-running frequency did not track 1/(Rs·C) within ±10 % at ss_cold, because its mirrors were ratioed by width. The mirrors are now cascoded equal units and the stage loads 8.2 µm squares, and the cause, the fix and the figures are in the note "VCO tracking". The figures in the table above are the first cut's.

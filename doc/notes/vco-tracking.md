@@ -4,7 +4,7 @@ At zero control the ring of navset_vco runs at a frequency set by its stage load
 
 ## Free-running bench
 
-You run the VCO alone with the vco_free bench, which places navset_bias and navset_vco with VB at VDDA/2 and VOP = VON at 0.6·VDDA, as in the loop benches. Within the same deck it measures Rs (rhigh, 3 µm by 2864 µm, VDDA/2 across) and C (cap_cmim, 25.8 µm square) at the run's corner and temperature, and it sizes its segments to that Rs·C, so every point runs the same number of cycles. The control steps to +0.05 V and −0.05 V for Kv, then returns to zero for 18 expected periods. The last eight TAPA periods give the free-running frequency, and their spread shows whether the centre-current amplifier's loop holds still. PD then rises, and the VCO's own VDDA pin current is averaged from 2 µs to 4 µs after.
+You run the VCO alone with the vco_free bench, which places navset_bias and navset_vco with VB at VDDA/2 and VOP = VON at 0.55·VDDA, the filter's output common mode (0.6·VDDA in the runs of the tables below, before the filter moved it; at ss_cold the ratio moved from 0.963 to 0.964). Within the same deck it measures Rs (rhigh, 3 µm by 2864 µm, VDDA/2 across) and C (cap_cmim, 25.8 µm square) at the run's corner and temperature, and it sizes its segments to that Rs·C, so every point runs the same number of cycles. The control steps to +0.05 V and −0.05 V for Kv, then returns to zero for 18 expected periods. The last eight TAPA periods give the free-running frequency, and their spread shows whether the centre-current amplifier's loop holds still. PD then rises, and the VCO's own VDDA pin current is averaged from 2 µs to 4 µs after.
 
 | Figure | Meaning |
 |---|---|
