@@ -7,7 +7,7 @@ make lock     # main job: the loop at typical from near lock, with its frequency
 make test     # unit tests of the meter, the bench arithmetic and the circuits' device counts
 ```
 
-Both commands set up what they need (a Python virtual environment with NumPy, SciPy and pytest in build/venv). The project needs the sign-off tool `signoff`, ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, which the machine provides. `make signoff` runs `signoff run signoff/navset.toml`, and only a run whose last line is SIGNOFF PASS is signed off. Every open item is listed in signoff/pending, with its reason. `make bench BENCH=wakeup CORNER=ss_cold` runs one bench at one corner.
+Both commands set up what they need (a Python virtual environment with NumPy, SciPy and pytest in build/venv). The project needs the sign-off tool `signoff`, ngspice, Magic, Netgen, a Python with the klayout module ($PYTHON_EXE, or python3) and the IHP SG13G2 kit under `$PDK_ROOT`, which the machine provides. `make lock` and `make signoff` first draw the bridge and the filter into build/layout. `make signoff` runs `signoff run` on signoff/navset_bridge.toml, signoff/navset_filter.toml and signoff/navset.toml in turn, and only a run whose last line is SIGNOFF PASS is signed off. Every open item is listed in signoff/pending, with its reason. `make bench BENCH=wakeup CORNER=ss_cold` runs one bench at one corner.
 
 ## Block diagram
 
@@ -56,7 +56,7 @@ The bridge and the filter are drawn by one klayout.db script each (layout/navset
 | Block | Size | Area | Drawing |
 |---|---|---|---|
 | navset_bridge | 408.2 µm × 409.3 µm | 0.1671 mm² | doc/layout_navset_bridge.png |
-| navset_filter | 961.2 µm × 280.5 µm | 0.2696 mm² | doc/layout_navset_filter.png |
+| navset_filter | 965.2 µm × 281.9 µm | 0.2721 mm² | doc/layout_navset_filter.png |
 
 In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1 Rs R2 Rs R1 Rs R2 Rs, mirrored about the middle, with a dummy at each end. C sits in the middle of a 9 × 5 array of cap_cmim units with the 16 Cf units around it and a ring of dummies, and the sharing T-switch lies under the unit beside C, so the switched plate carries 9.9 fF of wiring. In the filter the input pair and its tails are 2 µm units in the order T A B T T B A T, the degeneration halves are placed A B and B A on either side, and Co with the common-mode units forms one 12 × 6 array with a ring of dummies.
 
@@ -66,7 +66,28 @@ In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout exists yet) in the sign-off run that .ci/run made on a clean clone (commit 7c8160e, 2026-12-21, .ci/run with an empty HOME and ../shared beside the clone). The bench that printed each is named. A limit in the last column is the specification's unless it says "plan" (the architecture's budget) or "project" (a row of signoff/navset.toml).
+The figures of this round come from the runs named in each row. "Extracted" means the block's Magic extraction through signoff; everything else is the schematic. The clean-clone CI run of commit bf5d3a6 (the loop benches on every block's schematic) was still running when this README was written, so the loop rows of this round below come from the clean-clone CI run of commit 0f32d3e, which simulated the extracted bridge in the loop and was stopped after 41 minutes, and the block figures from the runs named.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Bench, run |
+|---|---|---|---|---|---|
+| \|f·Rs·C − 1\| at lock | 0.489 % | 0.411 % | 0.538 % | 2 % at tt, 5 % | lock, CI of 0f32d3e, extracted bridge |
+| f·Rs·C at lock | 0.99511 | 0.99589 | 0.99462 | | lock, CI of 0f32d3e, extracted bridge |
+| Active analog current (VDDA) | 8.92 µA | | | 20 µA | active, CI of 0f32d3e, extracted bridge |
+| Logic current (VDDD), reported | 0.741 µA | | | | active, CI of 0f32d3e, extracted bridge |
+| Power-down analog current (VDDA and IBIAS pin) | | | 0.257 µA | 1 µA | powerdown, CI of 0f32d3e, extracted bridge |
+| DC current out of node A, each phase held | | | 69.8 pA | 80 pA | bridge_dc, CI of bf5d3a6, extracted (signoff/navset_bridge.toml) |
+| Filter DC gain, lowest over −40, 27 and 125 °C | | 81.9 dB at 125 °C | | 80 dB (project) | filter_gain, CI of bf5d3a6, extracted (signoff/navset_filter.toml) |
+| Filter DC gain at −40 / 125 °C | 100.1 / 83.4 dB | 101.1 / 80.7 dB | 98.3 / 80.5 dB | 80 dB (project) | filter_gain, schematic, `signoff sim --schematic` |
+| VCO free-running f·Rs·C at zero control, at −40 and 125 °C, 1.08 and 1.32 V | 0.991 to 1.034 | 0.963 to 1.050 | 0.962 to 1.033 | 0.9 to 1.1 (project) | vco_free, schematic (the note "VCO tracking") |
+| Filter residual offset at −40, 27, 125 °C, no mismatch | +9.9, +11.9, +18.8 µV | | | | filter_offset, schematic |
+| Its share of the loop error, 10 mismatch samples | −39.3 to +30.6 ppm | | | ±30 ppm (project, pending) | filter_offset, schematic |
+| Bridge alone on bench clocks, line error and balance, no mismatch | −30.9 ppm, f·Rs·C 0.99522 | | | ±100 ppm (project) | bridge_mismatch, extracted |
+
+The near-lock runs that finished in the run of 0f32d3e started 48 ppm (tt) and 16 ppm (ss_cold) from their final frequency; the lock run at ff_hot started 331 ppm away and took 49 loop cycles. With the extracted bridge the loop locks about 0.5 % below 1/(Rs·C), where the schematic locks 0.2 to 0.3 % above it, because the switched plate carries 9.9 fF of extracted wiring, which adds to C. The crossings outside CI and their misses are in the note "Crossings".
+
+### Previous round
+
+The figures below come from the clean-clone CI run of commit 7c8160e, before this round's changes (schematic throughout, first-cut filter with its CMOS input chopper, first-cut VCO).
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -90,7 +111,7 @@ Every figure below comes from a schematic simulation (no layout exists yet) in t
 | Chopper break-before-make gap | 2.71 ns | 3.41 ns | 2.50 ns | 1 ns (project) | clkgen |
 | PH1 to PH2 non-overlap | 74.9 ns | 74.8 ns | 74.9 ns | 1 ns (project) | clkgen |
 
-The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slow MOS, resistor and capacitor wcs) at 1.08 V and −40 °C, and ff_hot (fast MOS, resistor and capacitor bcs) at 1.32 V and 125 °C. The loop_temp and supply benches run their temperatures and supplies at the corner's process. lock_typical is met. The loop error is judged on the schematic until the bridge and the filter are drawn and extracted. Its stretch goal of ±100 ppm is missed at every corner, mostly because at 125 °C the whole loop locks 220 to 440 ppm above the bridge's own balance at tt and ss (the note "Near-lock start and the lock offset at 125 °C"). The wake-up at ss_cold has no figure: after PRE the loop starts at 0.66 of 1/(Rs·C) and is still moving 150 loop cycles later. The sharing on-resistance misses its limit. signoff/pending lists these with the model, the resolution estimate, the trim, the sequencer and the layout, which are not built yet.
+The corners are those of the specification: tt at 1.2 V and 27 °C, ss_cold (slow MOS, resistor and capacitor wcs) at 1.08 V and −40 °C, and ff_hot (fast MOS, resistor and capacitor bcs) at 1.32 V and 125 °C. In that run the loop error missed its stretch goal mostly because the first-cut input chopper's wells leaked into VA and VB at 125 °C (the note "Near-lock start and the lock offset at 125 °C"), and the wake-up at ss_cold did not settle because the first-cut VCO ran at 0.85 of 1/(Rs·C) there (the note "VCO tracking"). signoff/pending lists every row and item that is still open, with its reason.
 
 ## Simulation cost
 
@@ -106,9 +127,9 @@ Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum st
 
 The extracted bridge holds 26 rhigh units (16 units, 2 dummies and 8 units of the park divider), 45 cap_cmim units (28 of them dummies) and 302 wiring capacitors, and a bridge-alone run on it took 64.9 CPU-s against 49.8 for the schematic (the same 8.5 loop cycles, idle machine). The extracted filter holds 147 rhigh units and about 1 900 wiring capacitors. A clean-clone CI run with the extracted bridge in the loop (commit 0f32d3e) took 21.7 CPU-s per loop cycle at tt with the machine oversubscribed and was stopped after 41 minutes, because it was heading well past 90 minutes. The bridge's and the filter's schematics lost their few femtofarads of wire loads when they were drawn.
 
-In the clean-clone CI run the lock bench at tt took 8.33 CPU-s per loop cycle (cpu_per_cycle_s, the loop run's CPU over its loop cycles, against the budget of 12) and 1 521 time points per loop cycle, with eight benches sharing the machine; alone it took 8.85 CPU-s per loop cycle (make lock below), so the figure moves by several per cent from run to run. A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, an operating point and one or two trial periods of the loop, about 150 to 250 CPU-s, and then runs the loop until three chopper-period averages agree (25 to 97 loop cycles).
+In the clean-clone CI run of commit 7c8160e (previous round) the lock bench at tt took 8.33 CPU-s per loop cycle (cpu_per_cycle_s, the loop run's CPU over its loop cycles, against the budget of 12) and 1 521 time points per loop cycle, with eight benches sharing the machine; alone it took 8.85 CPU-s per loop cycle (make lock below), so the figure moves by several per cent from run to run. A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, an operating point and one or two trial periods of the loop, about 150 to 250 CPU-s, and then runs the loop until three chopper-period averages agree (25 to 97 loop cycles).
 
-| Bench (corners) | Near-lock runs | CPU in the CI run |
+| Bench (corners), previous round | Near-lock runs | CPU in the CI run of 7c8160e |
 |---|---|---|
 | lock (tt, ss_cold, ff_hot) | 3 | 532, 555 and 362 s |
 | active (tt) | 1 | 534 s |
@@ -120,15 +141,16 @@ In the clean-clone CI run the lock bench at tt took 8.33 CPU-s per loop cycle (c
 | clkgen (tt, ss_cold, ff_hot) | 0 | 248, 235 and 227 s of ngspice transient analysis time |
 | powerdown, filter_ac, bridge_dc | 0 | no CPU figure printed; single runs of signoff sim afterwards took about 7 s a corner (powerdown), 50 s a corner with its three temperatures (filter_ac) and 2 s a corner (bridge_dc) |
 
-The whole .ci/run took 54.0 minutes (411.9 CPU-minutes) on 8 cores, of which the sign-off's benches took 53.7 minutes; the command benches printed 24 031 CPU-s in all. A second clean-clone run, of commit c2b38af (this README's figures unchanged), gave the same circuit figures to the last digit (cpu_per_cycle_s 8.56 at tt) and took 63.6 minutes, with 27 835 CPU-s printed by the command benches, 16 % more on the same machine, so the CI time moves by about a sixth from run to run. Both runs are within the plan's aim of 75 minutes for the whole sign-off and its limit of 90. The longest single bench run of the second CI run was wakeup at ss_cold, 44 minutes from its first file to its last with the machine fully loaded (1 545 CPU-s), just inside the plan's 45 minutes for one bench run; the other wake-up runs took 41 and 33 minutes and loop_temp at ss_cold 39. loop_temp and supply run their near-lock runs side by side, one process each. `make lock` alone (the lock bench at tt) took 10.1 minutes afterwards (606 CPU-s, 8.85 CPU-s per loop cycle), against the 20 minutes that the main job may take.
+This round adds bridge_mismatch and filter_offset (10 mismatch samples each at tt), vco_free (15 points) and the two drawn blocks' configurations, and the VCO holds 23 more MOS. Their cost in CI is not measured yet. In the previous round the whole .ci/run took 54.0 minutes (411.9 CPU-minutes) on 8 cores, of which the sign-off's benches took 53.7 minutes; the command benches printed 24 031 CPU-s in all. A second clean-clone run, of commit c2b38af (this README's figures unchanged), gave the same circuit figures to the last digit (cpu_per_cycle_s 8.56 at tt) and took 63.6 minutes, with 27 835 CPU-s printed by the command benches, 16 % more on the same machine, so the CI time moves by about a sixth from run to run. Both runs are within the plan's aim of 75 minutes for the whole sign-off and its limit of 90. The longest single bench run of the second CI run was wakeup at ss_cold, 44 minutes from its first file to its last with the machine fully loaded (1 545 CPU-s), just inside the plan's 45 minutes for one bench run; the other wake-up runs took 41 and 33 minutes and loop_temp at ss_cold 39. loop_temp and supply run their near-lock runs side by side, one process each. `make lock` alone (the lock bench at tt) took 10.1 minutes afterwards (606 CPU-s, 8.85 CPU-s per loop cycle), against the 20 minutes that the main job may take.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuit/ | One SPICE subcircuit a block, and navset_core (the loop with its wire loads between blocks) |
-| bench/ | ngspice decks of the deck benches (powerdown, filter_ac, bridge_dc, clkgen), the deck text of the command benches (loop_sources, near_lock, vco_sweep, preset_op, wakeup, loop_gain_gm, loop_gain_kv, bridge_balance) and the bench sources (fixture.spice) |
-| navset/ | The command benches: near-lock loop runs (loop.py), wake-up (wakeup.py), loop gain (gain.py), bridge balance and its ideal solve (bridge.py), the ngspice runner (spice.py) and the frequency meter (meter.py) |
-| signoff/ | The sign-off configuration that CI runs, the locked limits' copy and the pending list |
-| doc/ | Design review (design_review.rst), the sequencer's rules, and a note for each design failure in doc/notes/ |
-| tests/ | Unit tests, tests/cases (the project's own square waves and their generator), tests/faults (planted bugs) |
+| layout/ | The klayout.db scripts of navset_bridge and navset_filter |
+| bench/ | ngspice decks of the deck benches (powerdown, filter_ac, filter_gain, clkgen, vco_free), the bridge_dc bench (bridge_dc.py, which finds the bridge's devices by net name in the netlist under test, and its deck text), the deck text of the command benches (loop_sources, near_lock, vco_sweep, preset_op, wakeup, loop_gain_gm, loop_gain_kv, bridge_balance, bridge_clocked, filter_offset) and the bench sources (fixture.spice) |
+| navset/ | The command benches: near-lock loop runs (loop.py), wake-up (wakeup.py), loop gain (gain.py), bridge balance, its mismatch samples and its ideal solve (bridge.py), the filter's residual offset (offset.py), the ngspice runner (spice.py) and the frequency meter (meter.py) |
+| signoff/ | navset.toml (the loop and block benches that CI runs), navset_bridge.toml and navset_filter.toml (each drawn block alone, DRC, LVS and one row on its extraction), crossings.toml (the crossings, run once outside CI), the locked limits' copy and the pending list |
+| doc/ | Design review (design_review.rst), the sequencer's rules, the layout drawings, and a note for each design failure in doc/notes/ |
+| tests/ | Unit tests, tests/cases (the project's own square waves, their generator and a small extracted-style netlist), tests/faults (planted bugs) |
