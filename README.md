@@ -83,7 +83,7 @@ The figures of this round come from the runs named in each row. "Extracted" mean
 | Its share of the loop error, 10 mismatch samples | −39.3 to +30.6 ppm | | | ±30 ppm (project, pending) | filter_offset, schematic |
 | Bridge alone on bench clocks, line error and balance, no mismatch | −30.9 ppm, f·Rs·C 0.99522 | | | ±100 ppm (project) | bridge_mismatch, extracted |
 
-The near-lock runs that finished in the run of 0f32d3e started 48 ppm (tt) and 16 ppm (ss_cold) from their final frequency; the lock run at ff_hot started 331 ppm away and took 49 loop cycles. With the extracted bridge the loop locks about 0.5 % below 1/(Rs·C), where the schematic locks 0.2 to 0.3 % above it, because the switched plate carries 9.9 fF of extracted wiring, which adds to C. The crossings outside CI and their misses are in the note "Crossings".
+In the clean-clone CI run of commit bf5d3a6, where the loop benches simulate every block's schematic, the lock bench gave |f·Rs·C − 1| of 0.425 % (f·Rs·C 1.00425), 0.417 % and 0.504 % at tt, ss_cold and ff_hot, 18.5 CPU-s per loop cycle at tt with 1 522 time points each and about 15 ngspice processes on the 8 cores, and the loop_temp runs at tt started 11.8, −22.2 and 38.6 ppm from their final frequency at 27, −40 and 125 °C; the rest of that run had not finished when this README was written. The near-lock runs that finished in the run of 0f32d3e started 48 ppm (tt) and 16 ppm (ss_cold) from their final frequency; the lock run at ff_hot started 331 ppm away and took 49 loop cycles. With the extracted bridge the loop locks about 0.5 % below 1/(Rs·C), where the schematic locks 0.2 to 0.3 % above it, because the switched plate carries 9.9 fF of extracted wiring, which adds to C. The crossings outside CI and their misses are in the note "Crossings".
 
 ### Previous round
 
