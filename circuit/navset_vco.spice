@@ -25,35 +25,17 @@ XRV X VSS VSS rhigh w=3u l=1432u $ four 358 um units in series, Rv = Rs/2 tracks
 
 * centre copy and mirror units
 * The shares are counted in one 0.5u/8u unit, because weak-inversion lv NMOS do not follow width ratios at ss and -40 C.
+* Each share is one instance with m units, which the simulator evaluates once and LVS matches to m drawn units.
 * A cascode on NC above each branch holds its units' drains within a few mV of the diode's, so PSUM, S1 and S2 no longer move the shares.
 XMCOPY NC OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to the pass device
 XMNCU NC NC NCL VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.7u pd=40.7u $ wide, so the units sit about 0.1 V above VSS
-XMNC0 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC1 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC2 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC3 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC4 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC5 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC6 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC7 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC8 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
-XMNC9 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ centre diode, ten units
+XMNC0 NCL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=10 $ centre diode, ten units, as m=10 parallel 0.5u/8u units (one simulator instance; a layout draws 10)
 XMFIXU PSUM NC FIXL VSS sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.7u pd=28.7u $ 0.7 of the diode cascode, for the same current density
-XMFIX0 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
-XMFIX1 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
-XMFIX2 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
-XMFIX3 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
-XMFIX4 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
-XMFIX5 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
-XMFIX6 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fixed share, seven units for 0.7, the floor of the ring current
+XMFIX0 FIXL NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=7 $ fixed share, seven units for 0.7, the floor of the ring current, as m=7 parallel 0.5u/8u units (one simulator instance; a layout draws 7)
 XMT1U S1 NC T1L VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u $ 10u, because at 6u its units' drains sat 25 mV below NCL
-XMT10 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
-XMT11 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
-XMT12 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT10 T1L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=3 $ steering tail, three units for 0.3, as m=3 parallel 0.5u/8u units (one simulator instance; a layout draws 3)
 XMT2U S2 NC T2L VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=21u pd=21u $ 10u, because at 6u its units' drains sat 25 mV below NCL
-XMT20 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
-XMT21 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
-XMT22 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ steering tail, three units for 0.3
+XMT20 T2L NC VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u m=3 $ steering tail, three units for 0.3, as m=3 parallel 0.5u/8u units (one simulator instance; a layout draws 3)
 
 * steering pair
 XMD1 PSUM VOP S1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for gm, so Rd sets most of the steering gain

@@ -2,6 +2,9 @@
 
 import argparse
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import multiprocessing
 import re
@@ -29,7 +32,14 @@ IBIAS = "1u"
 
 CF_UNITS = 16
 
-THRESHOLD_PPM = {"lock": 50.0, "active": 50.0, "supply": 10.0, "loop_temp": 5.0}
+# Every near-lock run settles until its last three chopper-period averages lie within this of
+# each other, and the loop has run 17*ln(1.4*e0/threshold) cycles from its start error e0, so
+# that under 15 ppm of the start error is left. The rows need far less: |f*Rs*C - 1| is judged
+# against 2 %, supply_ppm against 500 ppm and loop_error against 300 ppm. The averages wander by
+# 10 to 30 ppm from one chopper period to the next at tt, so a tighter threshold mostly waits for
+# three quiet periods (5 ppm took 73 to 89 loop cycles at tt).
+SETTLE_PPM = 20.0
+SHARED_FOLDER = "shared_runs"
 
 
 class BenchError(RuntimeError):
@@ -261,9 +271,11 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
 
     vectors = ["v(fout)"] + (["i(vsensea)", "i(vsensed)", "i(vsensei)"] if currents else [])
     wave = conditions.folder / f"{name}_wave.txt"
+    cpu_before = spice.CPU.get(name, 0.0)
     session = spice.Session(conditions, name, body, "NAVSET loop from near lock")
     try:
-        session.command(f"save {' '.join(vectors)}", "set wr_singlescale", "set wr_vecnames")
+        session.save(*vectors)
+        session.command("set wr_singlescale", "set wr_vecnames")
         stop = (SKIPPED_CYCLES + FINAL_GROUPS * CHECK_CYCLES + 0.5) * period
         tran = f"tran 1n {1.2 * (MAX_CYCLES + SKIPPED_CYCLES + 2) * period:.9g} 0 {spice.MAX_STEP}"
         session.advance(stop, tran)
@@ -298,7 +310,7 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
     last = len(groups) * meter.CHOPPER_CYCLES
     window = (times[last - count], times[last])
     result = {"frequency": count / (window[1] - window[0]), "rs": start.rs, "c": start.c, "control": control, "kv": kv,
-              "target": target, "state": state, "window": window, "cpu": spice.CPU[name],
+              "target": target, "state": state, "window": window, "cpu": spice.CPU[name] - cpu_before,
               "timepoints": timepoints(rusage), "cycles": state["cycles"]}
     if currents:
         for column, key in ((2, "analog"), (3, "logic"), (4, "ibias")):
@@ -397,14 +409,72 @@ def report(result, prefix=""):
     return product
 
 
+# near-lock runs shared between benches
+
+def shared_folder(conditions):
+    """Folder of the near-lock run at these conditions, shared by the benches of one sign-off run.
+
+    lock, active, loop_temp and supply need the same loop at the same process, supply and
+    temperature in places (lock at ss_cold is loop_temp's -40 C run there and supply's 1.08 V run
+    at -40 C), so each such run is made once. A bench's folder is spec/BENCH/CORNER in the
+    sign-off run's folder, so the shared runs lie in spec/shared_runs, which the sign-off command
+    empties with the rest of its run; elsewhere they lie in the bench's own folder. The name holds
+    a digest of the corner's header without its comments, the cells, and the bench's own sources,
+    so that two benches share a run only where their decks would be the same.
+    """
+    digest = hashlib.sha256()
+    header = [line for line in spice.header_text(conditions).splitlines() if not line.lstrip().startswith("*")]
+    digest.update("\n".join(header).encode())
+    sources = [conditions.netlist, spice.CORE, spice.FIXTURE, *sorted((spice.ROOT / "bench").glob("*.sp")),
+               *sorted((spice.ROOT / "navset").glob("*.py"))]
+    for path in sources:
+        try:
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    bench_folder = conditions.folder
+    root = bench_folder.parent.parent if bench_folder.parent.parent.name == "spec" else bench_folder
+    label = f"{conditions.process}_{conditions.vdd:g}V_{conditions.temp:g}C".replace("-", "m")
+    return root / SHARED_FOLDER / f"{label}_{digest.hexdigest()[:12]}"
+
+
+def shared_near_lock(conditions):
+    """The near-lock run at these conditions, made here or read from the bench that made it.
+
+    The first bench to take the run's lock file makes the run and stores its figures, or its
+    error; a bench that asks while the run is being made waits for the lock and reads them.
+    """
+    folder = shared_folder(conditions)
+    folder.mkdir(parents=True, exist_ok=True)
+    stored = folder / "result.json"
+    with open(folder / "lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        if stored.exists():
+            try:
+                found = json.loads(stored.read_text())
+            except ValueError as error:
+                raise BenchError(f"{stored} is not JSON: {error}") from None
+            print(f"near-lock run at {conditions.label} read from {folder.name}, made by another bench",
+                  file=sys.stderr, flush=True)
+            if "error" in found:
+                raise BenchError(found["error"])
+            return found
+        try:
+            result = near_lock(dataclasses.replace(conditions, folder=folder), "near_lock", SETTLE_PPM, currents=True)
+        except (spice.SimulationError, meter.MeterError, BenchError) as error:
+            stored.write_text(json.dumps({"error": str(error)}))
+            raise
+        stored.write_text(json.dumps(result, default=float))
+        return result
+
+
 def bench_lock(conditions):
-    result = near_lock(conditions, "lock", THRESHOLD_PPM["lock"])
-    product = report(result)
+    product = report(shared_near_lock(conditions))
     print(f"frc_error_pct = {abs(product - 1) * 100:.6g}")
 
 
 def bench_active(conditions):
-    result = near_lock(conditions, "active", THRESHOLD_PPM["active"], currents=True)
+    result = shared_near_lock(conditions)
     report(result)
     print(f"analog_current_ua = {result['analog'] * 1e6:.6g}")
     print(f"logic_current_ua = {result['logic'] * 1e6:.6g}")
@@ -415,26 +485,25 @@ def tag(temp):
     return f"t{temp:+.0f}_".replace("+", "p").replace("-", "m")
 
 
-def near_lock_apart(conditions, name, threshold_ppm):
-    """One near-lock run in a subfolder of its own; returns (result or None, its CPU by run, error text or None)."""
-    folder = conditions.folder / name
-    folder.mkdir(exist_ok=True)
+def shared_apart(conditions):
+    """One shared near-lock run in this process; returns (result or None, its CPU by run, error text or None)."""
     spice.CPU.clear()
     try:
-        return near_lock(dataclasses.replace(conditions, folder=folder), name, threshold_ppm), dict(spice.CPU), None
+        return shared_near_lock(conditions), dict(spice.CPU), None
     except (spice.SimulationError, meter.MeterError, BenchError) as error:
         return None, dict(spice.CPU), str(error)
 
 
 def side_by_side(runs):
-    """Near-lock runs at once, one process and one single-threaded ngspice each, each in its own subfolder.
+    """Shared near-lock runs at once, one process and one single-threaded ngspice each.
 
-    runs holds (conditions, name, threshold_ppm). Every run is waited for, its CPU is added to
-    this process's account, and the results come back in order as (result or None, error or None).
+    runs holds the conditions of each run. Every run is waited for, the CPU of those made here
+    is added to this process's account, and the results come back in order as (result or None,
+    error or None).
     """
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(len(runs), mp_context=context) as pool:
-        futures = [pool.submit(near_lock_apart, *run) for run in runs]
+        futures = [pool.submit(shared_apart, run) for run in runs]
         outcomes = [future.result() for future in futures]
     for _, cpu, _ in outcomes:
         for key, value in cpu.items():
@@ -451,8 +520,7 @@ def first_error(outcomes):
 
 def bench_loop_temp(conditions):
     temperatures = (-40.0, 27.0, 125.0)
-    outcomes = side_by_side([(conditions.at(temp=temp), f"loop_{tag(temp)[:-1]}", THRESHOLD_PPM["loop_temp"])
-                             for temp in temperatures])
+    outcomes = side_by_side([conditions.at(temp=temp) for temp in temperatures])
     products = [report(result, tag(temp)) for temp, (result, _) in zip(temperatures, outcomes) if result]
     first_error(outcomes)
     print(f"loop_error_ppm = {line_error_ppm(temperatures, products):.6g}")
@@ -460,7 +528,7 @@ def bench_loop_temp(conditions):
 
 def bench_supply(conditions):
     ends = (("low", 1.08), ("high", 1.32))
-    outcomes = side_by_side([(conditions.at(vdd=vdd), f"supply_{end}", THRESHOLD_PPM["supply"]) for end, vdd in ends])
+    outcomes = side_by_side([conditions.at(vdd=vdd) for _, vdd in ends])
     for (end, _), (result, _) in zip(ends, outcomes):
         if result:
             report(result, f"{end}_")

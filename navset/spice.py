@@ -186,6 +186,7 @@ class Session:
         (folder / f"{name}.sp").write_text(deck_text(conditions, name, body, title))
         self.log = folder / f"{name}.log"
         self.text = []
+        self.saved = []
         print(f"running {name} at {conditions.label}", file=sys.stderr, flush=True)
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -215,9 +216,19 @@ class Session:
             self._fail(problems[0])
         return text
 
+    def save(self, *vectors):
+        """Keep only these vectors of the transient; advance names them again after each 'delete all'."""
+        self.saved = list(vectors)
+        return self.command(f"save {' '.join(vectors)}")
+
     def advance(self, until, start=None):
-        """Start the transient with the command start, or resume it, and stop it past until (s)."""
-        self.command("delete all", f"stop when time > {until:.9g}")
+        """Start the transient with the command start, or resume it, and stop it past until (s).
+
+        'delete all' clears the saves with the stops, and a transient started with no save keeps
+        every node, about 2 GB in a near-lock run, so the saves are given again.
+        """
+        saves = [f"save {' '.join(self.saved)}"] if self.saved else []
+        self.command("delete all", *saves, f"stop when time > {until:.9g}")
         return self.command(start or "resume")
 
     def close(self):

@@ -129,6 +129,39 @@ def test_settle_time_refuses_a_loop_still_moving():
         wakeup.settle_time(times)
 
 
+def test_wakeup_stops_once_settled_with_the_settling_time_of_a_long_run():
+    final, tau = 750e3, 40e-6
+    law = lambda t: final * (1 - 0.05 * math.exp(-(t - 2e-6) / tau))
+    settle = tau * math.log(50)
+    group = 8 / final
+    assert not wakeup.settled_for_good(edges_of(law, 2e-6 + settle + 2 * group, 2e-6))
+    stopped = edges_of(law, 2e-6 + settle + 10 * group, 2e-6)
+    assert wakeup.settled_for_good(stopped)
+    long_run = edges_of(law, 480e-6, 2e-6)
+    assert wakeup.settle_time(stopped)[0] == pytest.approx(wakeup.settle_time(long_run)[0], abs=1.01 * group)
+
+
+def test_tail_of_a_geometric_approach_from_either_side():
+    for sign in (1, -1):
+        groups = [750e3 * (1 - sign * 1e-3 * 0.5 ** k) for k in range(3)]
+        assert wakeup.tail(groups) == pytest.approx(sign * 750e3 * 1e-3 * 0.25, rel=1e-9)
+    assert wakeup.tail([750e3, 750e3 + 3, 750e3 + 1]) == 0.0
+    assert wakeup.tail([750e3, 750e3 + 1, 750e3 + 3]) == 0.0
+
+
+def test_wakeup_does_not_stop_on_a_late_excursion():
+    final = 750e3
+    late = lambda t: final * (1.003 if 150e-6 < t < 160e-6 else 1.0)
+    assert not wakeup.settled_for_good(edges_of(late, 175e-6, 2e-6))
+    assert wakeup.settled_for_good(edges_of(late, 220e-6, 2e-6))
+
+
+def test_wakeup_does_not_stop_on_a_loop_still_moving_either_way():
+    for sign in (1, -1):
+        times = edges_of(lambda t: 750e3 * (1 + sign * 50.0 * t), 480e-6, 2e-6)
+        assert not wakeup.settled_for_good(times)
+
+
 def test_wakeup_post_fails_on_a_missing_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
@@ -232,36 +265,115 @@ def test_node_a_preset_refuses_impossible_inputs():
         loop.node_a_preset(0.6, 1.2, 2e-5, -1e-8)
 
 
-# near-lock runs side by side
+# near-lock runs side by side and shared between benches
 
-def fake_near_lock(conditions, name, threshold_ppm):
-    """Stands in for a near-lock run: writes in its folder, books CPU, fails for a name with 'bad'."""
-    (conditions.folder / "vco_taps.txt").write_text(name)
-    loop.spice.CPU[f"{name}_vco"] = 1.5
-    if "bad" in name:
-        raise loop.BenchError(f"{name}: not settled")
-    return {"name": name, "folder": str(conditions.folder), "threshold": threshold_ppm}
+HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n.param vddd=1.2\n"
+
+
+def bench_conditions(tmp_path, bench="lock", corner="tt", header=HEADER, cells="* cells\n"):
+    """Conditions as signoff hands them to a bench, in spec/BENCH/CORNER of a run folder."""
+    folder = tmp_path / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+    return loop.spice.Conditions(corner, "tt", 1.2, 1.2, 27.0, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def fake_near_lock(conditions, name, threshold_ppm, currents=False):
+    """Stands in for a near-lock run: logs each call, books CPU, fails at 125 C."""
+    with open(conditions.folder.parent / "calls.txt", "a") as calls:
+        calls.write(f"{conditions.temp:g} {conditions.vdd:g}\n")
+    (conditions.folder / "vco_taps.txt").write_text(f"{conditions.temp:g}")
+    loop.spice.CPU[name] = loop.spice.CPU.get(name, 0.0) + 1.5
+    if conditions.temp == 125:
+        raise loop.BenchError("125 C: not settled")
+    return {"temp": conditions.temp, "vdd": conditions.vdd, "threshold": threshold_ppm, "currents": currents}
+
+
+def calls(tmp_path):
+    path = tmp_path / "spec" / loop.SHARED_FOLDER / "calls.txt"
+    return path.read_text().split("\n")[:-1] if path.exists() else []
 
 
 def test_side_by_side_keeps_order_folders_and_cpu(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "near_lock", fake_near_lock)
     monkeypatch.setattr(loop.spice, "CPU", {"before": 2.0})
-    base = loop.spice.Conditions("tt", "tt", 1.2, 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
-    outcomes = loop.side_by_side([(base, "first", 5.0), (base, "second", 10.0)])
-    assert [result["name"] for result, _ in outcomes] == ["first", "second"]
-    assert [result["threshold"] for result, _ in outcomes] == [5.0, 10.0]
-    assert (tmp_path / "first" / "vco_taps.txt").read_text() == "first"
-    assert (tmp_path / "second" / "vco_taps.txt").read_text() == "second"
-    assert loop.spice.CPU == {"before": 2.0, "first_vco": 1.5, "second_vco": 1.5}
+    base = bench_conditions(tmp_path, "loop_temp")
+    outcomes = loop.side_by_side([base.at(temp=-40), base.at(temp=27)])
+    assert [result["temp"] for result, _ in outcomes] == [-40, 27]
+    assert all(result["threshold"] == loop.SETTLE_PPM and result["currents"] for result, _ in outcomes)
+    folders = [loop.shared_folder(base.at(temp=temp)) for temp in (-40, 27)]
+    assert folders[0] != folders[1]
+    assert [(folder / "vco_taps.txt").read_text() for folder in folders] == ["-40", "27"]
+    assert all(folder.parent == tmp_path / "spec" / loop.SHARED_FOLDER for folder in folders)
+    assert loop.spice.CPU == {"before": 2.0, "near_lock": 3.0}
 
 
 def test_side_by_side_reports_a_failed_run_and_keeps_the_other(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "near_lock", fake_near_lock)
-    base = loop.spice.Conditions("tt", "tt", 1.2, 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
-    for names in (("good", "bad"), ("bad", "good")):
-        outcomes = loop.side_by_side([(base, names[0], 5.0), (base, names[1], 5.0)])
-        failed = names.index("bad")
-        assert outcomes[failed] == (None, "bad: not settled")
-        assert outcomes[1 - failed][0]["name"] == "good" and outcomes[1 - failed][1] is None
-        with pytest.raises(loop.BenchError, match="bad: not settled"):
+    base = bench_conditions(tmp_path, "loop_temp")
+    for temps in ((27, 125), (125, 27)):
+        outcomes = loop.side_by_side([base.at(temp=temp) for temp in temps])
+        failed = temps.index(125)
+        assert outcomes[failed] == (None, "125 C: not settled")
+        assert outcomes[1 - failed][0]["temp"] == 27 and outcomes[1 - failed][1] is None
+        with pytest.raises(loop.BenchError, match="125 C: not settled"):
             loop.first_error(outcomes)
+    # the second round read both runs, the failed one too, from the first
+    assert sorted(calls(tmp_path)) == ["125 1.2", "27 1.2"]
+
+
+def test_benches_at_the_same_conditions_share_one_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "near_lock", fake_near_lock)
+    lock = bench_conditions(tmp_path, "lock", "ss_cold")
+    supply = bench_conditions(tmp_path, "supply", "ss_cold_temp_-40", header="* ss_cold temp=-40\n" + HEADER[5:])
+    first = loop.shared_near_lock(lock)
+    second = loop.shared_near_lock(supply.at(vdd=1.2))
+    assert second == first and calls(tmp_path) == ["27 1.2"]
+    loop.shared_near_lock(supply.at(vdd=1.32))
+    assert calls(tmp_path) == ["27 1.2", "27 1.32"]
+
+
+def test_runs_asked_at_once_are_made_once(tmp_path, monkeypatch):
+    def slow(conditions, name, threshold_ppm, currents=False):
+        import time
+        time.sleep(0.3)
+        return fake_near_lock(conditions, name, threshold_ppm, currents)
+
+    monkeypatch.setattr(loop, "near_lock", slow)
+    base = bench_conditions(tmp_path, "loop_temp")
+    outcomes = loop.side_by_side([base, base, base])
+    assert [result["temp"] for result, _ in outcomes] == [27, 27, 27]
+    assert calls(tmp_path) == ["27 1.2"]
+
+
+def test_shared_runs_differ_with_cells_header_or_seed_and_not_with_header_comments(tmp_path):
+    base = loop.shared_folder(bench_conditions(tmp_path / "a"))
+    assert base.name == loop.shared_folder(bench_conditions(tmp_path / "b", header="* other words\n" + HEADER)).name
+    assert base.name != loop.shared_folder(bench_conditions(tmp_path / "c", cells="* cells\nR1 a b 1k\n")).name
+    assert base.name != loop.shared_folder(bench_conditions(tmp_path / "d", header=HEADER.replace("mos_tt", "mos_ss"))).name
+    assert base.name != loop.shared_folder(bench_conditions(tmp_path / "e", header=HEADER.replace("seed=1", "seed=2"))).name
+    assert base.name != loop.shared_folder(bench_conditions(tmp_path / "f").at(temp=125)).name
+
+
+def test_shared_run_outside_a_sign_off_folder_stays_in_the_bench_folder(tmp_path):
+    folder = tmp_path / "work"
+    folder.mkdir()
+    (folder / "h.spice").write_text(HEADER)
+    (folder / "n.spice").write_text("* cells\n")
+    conditions = loop.spice.Conditions("tt", "tt", 1.2, 1.2, 27.0, folder / "h.spice", folder / "n.spice", folder)
+    assert loop.shared_folder(conditions).parent == folder / loop.SHARED_FOLDER
+
+
+def test_shared_run_fails_on_a_missing_netlist_or_a_garbled_result(tmp_path, monkeypatch):
+    conditions = bench_conditions(tmp_path)
+    conditions.netlist.unlink()
+    with pytest.raises(loop.BenchError, match="cannot read"):
+        loop.shared_folder(conditions)
+    conditions = bench_conditions(tmp_path / "x")
+    folder = loop.shared_folder(conditions)
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text("{not json")
+    monkeypatch.setattr(loop, "near_lock", fake_near_lock)
+    with pytest.raises(loop.BenchError, match="not JSON"):
+        loop.shared_near_lock(conditions)

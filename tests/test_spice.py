@@ -48,15 +48,18 @@ def conditions(tmp_path):
 def test_session_stops_and_resumes_an_rc_charge(tmp_path):
     session = spice.Session(conditions(tmp_path), "rc", "V1 in 0 1\nR1 in out 1k\nC1 out 0 1n\n")
     try:
-        session.command("save v(out)")
+        session.save("v(out)")
         session.advance(1e-6, "tran 1n 10u 0 10n uic")
         first = session.command("meas tran early find v(out) at=0.9u")
         session.advance(3e-6)
         second = session.command("meas tran late find v(out) at=2.9u")
+        kept = session.command("display")
     finally:
         session.close()
     assert spice.values(first)["early"] == pytest.approx(1 - 2.718281828 ** -0.9, rel=1e-3)
     assert spice.values(second)["late"] == pytest.approx(1 - 2.718281828 ** -2.9, rel=1e-3)
+    # only the saved vector and the time scale are kept, not v(in) or branch currents
+    assert "out " in kept and " in " not in kept and "#branch" not in kept
     assert Path(tmp_path / "rc.log").read_text()
     assert spice.CPU["rc"] >= 0
 

@@ -3,7 +3,7 @@
 NAVSET is a die-temperature sensor hard macro for a power-management chip on IHP SG13G2. A frequency-locked loop drives a ring oscillator until its loop frequency f equals 1/(Rs·C), where Rs is an rhigh resistor (TC1 −2300 ppm/K) and C a 1 pF cap_cmim capacitor. The loop runs near 750 kHz at 27 °C and rises about 0.23 %/K. A SystemVerilog sequencer (not built yet) turns f into a code by counting a 50 MHz reference over whole loop cycles.
 
 ```bash
-make lock     # main job: the loop at typical from near lock, with its frequency, f*Rs*C and CPU per loop cycle (about 10 minutes)
+make lock     # main job: the loop at typical from near lock, with its frequency, f*Rs*C and CPU per loop cycle (about 15 minutes)
 make test     # unit tests of the meter, the bench arithmetic and the circuits' device counts
 ```
 
@@ -45,7 +45,7 @@ The bridge compares the charge that C removes from node A at every cycle with th
 | navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs (1.33 MΩ), R1 and R2 of 16 interleaved rhigh units 3 µm wide (one instance each in the schematic), C and 16 Cf units of 1 pF cap_cmim in one array with C in the middle, NMOS T-switches sequenced from PH2 by four NOR gates, C held empty whenever PH2 is low, the sharing switch's middle node parked on its own copy of VB, PMOS power-down header. Drawn. |
 | navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON CMO CMI | Chopped telescopic OTA with an NMOS-only input chopper, NMOS pair with rhigh degeneration and a two-stage Widlar tail, regulated NMOS cascodes, tracking PMOS cascode bias, CMFB to 0.55·VDDA whose amplifier output (CMO) and load gates (CMI) are two ports that navset_core joins, Co of 32 units of 1 pF. Drawn. |
 | navset_bias | VDDA VSS IBIAS PD IBF IBV | IBIAS diode behind a PMOS switch that PD opens, 0.2 µA sink for the VCO |
-| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv, cascoded mirrors of equal units (10 for the centre current, 7 for the fixed share, 3 for each steering tail), degenerated steering pair, 9 current-starved stages with 101 fF cap_cmim loads at f, four tap restorers on VDDD |
+| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv, cascoded mirrors of equal units (10 for the centre current, 7 for the fixed share, 3 for each steering tail, each share one instance with m), degenerated steering pair, 9 current-starved stages with 101 fF cap_cmim loads at f, four tap restorers on VDDD |
 | navset_clkgen | VDDD VSS TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT | 72 MOS of static hand-written logic: PH1 = TAPA and not TAPB, PH2 = TAPC and not TAPD, a synchronous divide by 8 of static two-phase latches, break-before-make chopper outputs, FOUT buffer |
 | navset_core | VDDA VDDD VSS IBIAS PD PRE FOUT | The five blocks and their wire loads |
 
@@ -122,7 +122,7 @@ Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum st
 | navset_bias | 7 | 0 | 0 | 1 |
 | navset_bridge | 26 | 5 | 17 | 0 |
 | navset_filter | 51 | 11 | 40 | 0 |
-| navset_vco | 101 | 2 | 10 | 5 |
+| navset_vco | 82 instances, 101 units | 2 | 10 | 5 |
 | navset_clkgen | 72 | 0 | 0 | 28 |
 
 The extracted bridge holds 26 rhigh units (16 units, 2 dummies and 8 units of the park divider), 45 cap_cmim units (28 of them dummies) and 302 wiring capacitors, and a bridge-alone run on it took 64.9 CPU-s against 49.8 for the schematic (the same 8.5 loop cycles, idle machine). The extracted filter holds 147 rhigh units and about 1 900 wiring capacitors. A clean-clone CI run with the extracted bridge in the loop (commit 0f32d3e) took 21.7 CPU-s per loop cycle at tt with the machine oversubscribed and was stopped after 41 minutes, because it was heading well past 90 minutes. The bridge's and the filter's schematics lost their few femtofarads of wire loads when they were drawn.
@@ -141,7 +141,9 @@ In the clean-clone CI run of commit 7c8160e (previous round) the lock bench at t
 | clkgen (tt, ss_cold, ff_hot) | 0 | 248, 235 and 227 s of ngspice transient analysis time |
 | powerdown, filter_ac, bridge_dc | 0 | no CPU figure printed; single runs of signoff sim afterwards took about 7 s a corner (powerdown), 50 s a corner with its three temperatures (filter_ac) and 2 s a corner (bridge_dc) |
 
-This round adds bridge_mismatch and filter_offset (10 mismatch samples each at tt), vco_free (15 points) and the two drawn blocks' configurations, and the VCO holds 23 more MOS. Their cost in CI is not measured yet. In the previous round the whole .ci/run took 54.0 minutes (411.9 CPU-minutes) on 8 cores, of which the sign-off's benches took 53.7 minutes; the command benches printed 24 031 CPU-s in all. A second clean-clone run, of commit c2b38af (this README's figures unchanged), gave the same circuit figures to the last digit (cpu_per_cycle_s 8.56 at tt) and took 63.6 minutes, with 27 835 CPU-s printed by the command benches, 16 % more on the same machine, so the CI time moves by about a sixth from run to run. Both runs are within the plan's aim of 75 minutes for the whole sign-off and its limit of 90. The longest single bench run of the second CI run was wakeup at ss_cold, 44 minutes from its first file to its last with the machine fully loaded (1 545 CPU-s), just inside the plan's 45 minutes for one bench run; the other wake-up runs took 41 and 33 minutes and loop_temp at ss_cold 39. loop_temp and supply run their near-lock runs side by side, one process each. `make lock` alone (the lock bench at tt) took 10.1 minutes afterwards (606 CPU-s, 8.85 CPU-s per loop cycle), against the 20 minutes that the main job may take.
+The clean-clone CI run of commit bf5d3a6 did not finish within CI's 7 200 s, and the note "Cost of the transistor loop in ngspice" gives its causes and their fixes. In short: the machine ran the previous round's circuit 1.5 times slower than in the previous round (13.6 against 8.85 CPU-s per loop cycle in the lock bench); the stop-and-resume sessions kept every node, because 'delete all' also cleared their saves (up to about 2 GB a run); and the same near-lock run was simulated by up to four benches. Now the sessions give their saves again, the 17 different near-lock runs of lock, active, loop_temp and supply are made once each and shared between the benches (in spec/shared_runs of the sign-off run), every near-lock run settles to 20 ppm between its last three chopper-period averages, the wake-up stops once it has settled for good (at most 220 loop cycles after PRE), and the VCO's mirror units are instances with m (82 MOS instances instead of 101). The drawn blocks' own configurations factor their matrices with KLU, which ran the extracted filter eight times faster than Sparse 1.3 and gains nothing on the schematics; the loop configuration stays on Sparse 1.3, because KLU in ngspice 45 runs no .noise and failed the ring's operating point in vco_free.
+
+Dev runs of this round (schematic, one bench at one corner with signoff sim, several runs sharing the machine): the lock bench at tt, at the earlier 10 ppm threshold, took 73 loop cycles, 11.8 CPU-s per loop cycle with 1 504 time points each and 1 200 CPU-s in all, and gave f·Rs·C 1.00430; the wake-up at tt settled in 89.5 µs and stopped after 137 loop cycles (1 677 CPU-s, 12.2 CPU-s per loop cycle). With both drawn blocks extracted the near-lock runs took 19 to 23 CPU-s per loop cycle and started 377 to 797 ppm from their final frequency (pending as loop_extraction).
 
 ## Files
 

@@ -49,3 +49,28 @@ A near-lock run at tt and 27 °C, to the 5 ppm threshold, took 665 CPU-s in the 
 | Loop from near lock, 73 cycles | 513 s |
 
 The CPU of one loop cycle grows by up to half when eight runs share the machine, as in CI. The README gives each bench's CPU from the CI run.
+
+## Over the 90 minutes: the clean-clone CI run of commit bf5d3a6
+
+That run did not finish within CI's 7 200 s. Its lock bench took 18.5 CPU-s per loop cycle at tt, against 8.3 in the run of the round before, with the same 1 522 time points a cycle. Four causes were found in dev runs on this machine (lock bench and 4 µs runs of the loop's trial deck at tt, schematic unless named):
+
+| Cause | What the dev runs gave | Fix |
+|---|---|---|
+| The machine itself | The previous round's circuit took 13.6 CPU-s a loop cycle in the lock bench, where the same bench took 8.85 in the previous round | none; the budget below assumes the slower figure |
+| ngspice 45 here factors with Sparse 1.3 unless told otherwise, and Sparse 1.3 fills in badly on the extracted filter's wiring capacitors | 4 µs loop run, schematics, two runs side by side: 38.1 CPU-s with Sparse and 38.9 with KLU; with the bridge and filter extracted 413.6 with Sparse (305 s of it in factorisation, 16 ms a factorisation) and 51.9 with KLU | `options = "klu"` under [spice] in the drawn blocks' configurations; the loop configuration simulates schematics, where KLU gains nothing, and stays on Sparse 1.3 |
+| 'delete all' in the stop-and-resume sessions cleared the save, so near-lock and wake-up sessions kept every node | about 40 MB a minute of ngspice memory, 600 MB after 7 minutes of a loop run, up to about 2 GB a run | the session names its saves again after each 'delete all' (navset.spice.Session.advance) |
+| The same loop simulated by up to four benches | lock at each corner is loop_temp's run at that corner's temperature and supply's run at its supply; active is lock at tt | near-lock runs are shared between benches (below) |
+
+The VCO's mirror units are now instances with m (10, 7, 3 and 3 units): 82 MOS instances instead of 101, 6.5 % less CPU in the 4 µs run (52.3 against 55.5 CPU-s, Sparse). A longer maximum step gave nothing (4 ns: 56 279 time points against 58 726; 10 ns: 57 200), and trap integration cut time points by 22 % but CPU by only 8 %, so gear and the 2 ns step stay.
+
+KLU cannot run .noise in ngspice 45 ("Noise simulation is not (yet) supported with 'option KLU'"), which filter_ac needs, and under KLU the ring's operating point in vco_free failed with a singular matrix at a PSP noise node, two more reasons to keep the loop configuration on Sparse 1.3.
+
+## Shared near-lock runs
+
+lock, active, loop_temp and supply ask for 25 near-lock runs, of which 17 differ: lock at each corner is loop_temp's run at the corner's own temperature, active is lock at tt, and supply's runs at −40 °C and 1.08 V at ss_cold, at 125 °C and 1.08 V at ss_cold, at −40 °C and 1.32 V at ff_hot and at 125 °C and 1.32 V at ff_hot are loop_temp's. Each run is made once, in spec/shared_runs of the sign-off run's folder, by the first bench that asks for it; a bench that asks while it is being made waits on its lock file and reads its figures (navset.loop.shared_near_lock). The folder's name holds a digest of the corner's header without comments, the cells and the bench sources, so only identical decks are shared. Every near-lock run now settles to one threshold, 20 ppm between the last three chopper-period averages, with the 17·ln(1.4·e0/threshold) minimum that leaves under 15 ppm of the start error; lock and active used 50 ppm, supply 10 ppm and loop_temp 5 ppm before. The rows need far less (|f·Rs·C − 1| against 2 %, supply_ppm against 500 ppm, loop_error against 300 ppm). At 5 ppm the loop_temp runs at tt took 73 to 89 cycles in the run of bf5d3a6, and a dev run of lock at tt at 10 ppm still had 12 to 32 ppm between its last three averages after 41 to 65 cycles, because the averages wander by 10 to 30 ppm from one chopper period to the next.
+
+The wake-up bench stops once the loop has settled for good instead of after a fixed 150 loop cycles (navset.wakeup.settled_for_good): three chopper periods within 100 ppm, less than 100 ppm of the approach left by its geometric tail, and four chopper periods inside the band after the last one outside it. The final frequency is extrapolated along that tail, so a run stopped early gives the settling time of a long run (test case: within one chopper period). It runs at most 220 loop cycles after PRE, 469 µs at ss_cold, past the 400 µs limit.
+
+## The loop on the extracted bridge and filter
+
+With both drawn blocks extracted and KLU, and 9 to 11 runs on the eight cores, the near-lock runs took 19 to 23 CPU-s a loop cycle (1 548 time points a cycle at tt) and started 377 to 797 ppm from their final frequency, so they needed 81 to 89 loop cycles to the 10 ppm threshold of the dev code: lock at tt 2 520 CPU-s, loop_temp at ff_hot 6 721 CPU-s (dev runs). On the schematics the starts lie 12 to 58 ppm away at tt and ss_cold. The 17 near-lock runs would need over 30 000 CPU-s that way, more than CI's 90 minutes on 8 cores can hold with the wake-up and block benches, so the loop benches simulate the schematics (pending as loop_extraction). Those dev runs gave f·Rs·C 0.99479 at tt and a loop error of +46.7 ppm at ff_hot on the extracted blocks.

@@ -65,3 +65,5 @@ In power-down the VCO's own VDDA current is 0.100 µA at ff, 125 °C, 1.32 V, ag
 ## Open
 
 The wake-up bench has not been rerun with these mirrors. After PRE at ss_cold it started the loop at 0.66 of 1/(Rs·C), while the first cut ran at 0.852 in this bench, so the free-running error explains only part of that start. Note that PRE ends while the filter's output common mode is still settling at ss_cold (see the Results section of the loop filter note). With VOP = VON at 0.3 V instead of 0.648 V, the first cut's ring current at ss, −40 °C, 1.08 V fell by only 6 % (operating point, schematic), so the low common mode is not the whole cause either.
+
+Later the mirror units became one instance each with m (m=10, 7, 3 and 3), which the simulator evaluates once and LVS matches to the drawn units: 82 MOS instances, 6.5 % less CPU in a 4 µs loop run (the note "Cost of the transistor loop in ngspice").
