@@ -419,19 +419,22 @@ def shared_folder(conditions):
     at -40 C), so each such run is made once. A bench's folder is spec/BENCH/CORNER in the
     sign-off run's folder, so the shared runs lie in spec/shared_runs, which the sign-off command
     empties with the rest of its run; elsewhere they lie in the bench's own folder. The name holds
-    a digest of the corner's header without its comments, the cells, and the bench's own sources,
-    so that two benches share a run only where their decks would be the same.
+    a digest of the corner's header and the cells without their comment lines, and of the bench's
+    own sources, so that two benches share a run only where their decks would be the same.
     """
+    def cards(text):
+        return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode()
+
     digest = hashlib.sha256()
-    header = [line for line in spice.header_text(conditions).splitlines() if not line.lstrip().startswith("*")]
-    digest.update("\n".join(header).encode())
-    sources = [conditions.netlist, spice.CORE, spice.FIXTURE, *sorted((spice.ROOT / "bench").glob("*.sp")),
-               *sorted((spice.ROOT / "navset").glob("*.py"))]
-    for path in sources:
-        try:
+    digest.update(cards(spice.header_text(conditions)))
+    try:
+        # The sign-off command heads each bench's cells with a comment that names the bench.
+        digest.update(cards(conditions.netlist.read_text()))
+        for path in [spice.CORE, spice.FIXTURE, *sorted((spice.ROOT / "bench").glob("*.sp")),
+                     *sorted((spice.ROOT / "navset").glob("*.py"))]:
             digest.update(path.name.encode() + b"\0" + path.read_bytes())
-        except OSError as error:
-            raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    except OSError as error:
+        raise BenchError(f"cannot read {error.filename}: {error.strerror}") from None
     bench_folder = conditions.folder
     root = bench_folder.parent.parent if bench_folder.parent.parent.name == "spec" else bench_folder
     label = f"{conditions.process}_{conditions.vdd:g}V_{conditions.temp:g}C".replace("-", "m")

@@ -350,6 +350,7 @@ def test_runs_asked_at_once_are_made_once(tmp_path, monkeypatch):
 def test_shared_runs_differ_with_cells_header_or_seed_and_not_with_header_comments(tmp_path):
     base = loop.shared_folder(bench_conditions(tmp_path / "a"))
     assert base.name == loop.shared_folder(bench_conditions(tmp_path / "b", header="* other words\n" + HEADER)).name
+    assert base.name == loop.shared_folder(bench_conditions(tmp_path / "g", cells="* The cells of bench active\n")).name
     assert base.name != loop.shared_folder(bench_conditions(tmp_path / "c", cells="* cells\nR1 a b 1k\n")).name
     assert base.name != loop.shared_folder(bench_conditions(tmp_path / "d", header=HEADER.replace("mos_tt", "mos_ss"))).name
     assert base.name != loop.shared_folder(bench_conditions(tmp_path / "e", header=HEADER.replace("seed=1", "seed=2"))).name

@@ -32,3 +32,7 @@ The input chopper is NMOS only, 2 µm by 0.13 µm a switch. NMOS diffusions leak
 | NMOS, 2 µm (the design) | +10.1, +12.1, +19.0 µV | +5.5 ppm | |
 
 A whole-loop loop_temp run at tt with the 4 µm NMOS chopper started its 125 °C run 35 ppm from the final frequency where the CMOS chopper had started 235 ppm away; it was stopped once the filter_offset runs had chosen the 2 µm switch.
+
+## Later: the loop on the extracted blocks
+
+With the bridge and the filter both extracted, dev runs of lock at tt, loop_temp at ff_hot and supply at ss_cold (this round's shared near-lock runs, KLU) started 155 to 797 ppm from their final frequency, and the final frequency went on moving for 40 to 60 loop cycles (lock at tt: first chopper period 162 ppm from the running final after 25 cycles, 386 ppm after 81). The extracted loop at tt locked at f·Rs·C 0.99479 against 1.00430 on the schematics; most of that 0.95 % is the 9.9 fF of wiring on the bridge's switched plate, which adds to C, and which the bridge-alone balance also holds. The start procedure aims at that balance, and the extracted loop's lock lay 428 ppm below it (start_ppm), against 40 ppm in the same dev run on the schematics. Where those 390 ppm come from (a dynamic offset of the extracted filter, or the filter's extracted input wiring against the balance's 60 fF stand-in) is not isolated yet; the loop benches simulate the schematics (pending as loop_extraction).
