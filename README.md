@@ -66,24 +66,31 @@ In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1
 
 ## Results
 
-The figures of this round come from the runs named in each row. "Extracted" means the block's Magic extraction through signoff; everything else is the schematic. The clean-clone CI run of commit bf5d3a6 (the loop benches on every block's schematic) was still running when this README was written, so the loop rows of this round below come from the clean-clone CI run of commit 0f32d3e, which simulated the extracted bridge in the loop and was stopped after 41 minutes, and the block figures from the runs named.
+The figures of this round come from the runs named in each row. "Extracted" means the block's Magic extraction through signoff; everything else is the schematic. "CI of bd824be" is the clean-clone .ci/run of commit bd824be, which passed in 62.4 minutes with SIGNOFF OPEN (every miss on the pending list); the loop benches there simulate every block's schematic.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench, run |
 |---|---|---|---|---|---|
-| \|f·Rs·C − 1\| at lock | 0.489 % | 0.411 % | 0.538 % | 2 % at tt, 5 % | lock, CI of 0f32d3e, extracted bridge |
-| f·Rs·C at lock | 0.99511 | 0.99589 | 0.99462 | | lock, CI of 0f32d3e, extracted bridge |
-| Active analog current (VDDA) | 8.92 µA | | | 20 µA | active, CI of 0f32d3e, extracted bridge |
-| Logic current (VDDD), reported | 0.741 µA | | | | active, CI of 0f32d3e, extracted bridge |
-| Power-down analog current (VDDA and IBIAS pin) | | | 0.257 µA | 1 µA | powerdown, CI of 0f32d3e, extracted bridge |
-| DC current out of node A, each phase held | | | 69.8 pA | 80 pA | bridge_dc, CI of bf5d3a6, extracted (signoff/navset_bridge.toml) |
-| Filter DC gain, lowest over −40, 27 and 125 °C | | 81.9 dB at 125 °C | | 80 dB (project) | filter_gain, CI of bf5d3a6, extracted (signoff/navset_filter.toml) |
-| Filter DC gain at −40 / 125 °C | 100.1 / 83.4 dB | 101.1 / 80.7 dB | 98.3 / 80.5 dB | 80 dB (project) | filter_gain, schematic, `signoff sim --schematic` |
-| VCO free-running f·Rs·C at zero control, at −40 and 125 °C, 1.08 and 1.32 V | 0.991 to 1.034 | 0.963 to 1.050 | 0.962 to 1.033 | 0.9 to 1.1 (project) | vco_free, schematic (the note "VCO tracking") |
-| Filter residual offset at −40, 27, 125 °C, no mismatch | +9.9, +11.9, +18.8 µV | | | | filter_offset, schematic |
-| Its share of the loop error, 10 mismatch samples | −39.3 to +30.6 ppm | | | ±30 ppm (project, pending) | filter_offset, schematic |
-| Bridge alone on bench clocks, line error and balance, no mismatch | −30.9 ppm, f·Rs·C 0.99522 | | | ±100 ppm (project) | bridge_mismatch, extracted |
+| \|f·Rs·C − 1\| at lock | 0.425 % | 0.423 % | 0.503 % | 2 % at tt, 5 % | lock, CI of bd824be |
+| f·Rs·C at lock | 1.00425 | 1.00423 | 1.00503 | | lock, CI of bd824be |
+| Active analog current (VDDA) | 8.75 µA | | | 20 µA | active, CI of bd824be |
+| Logic current (VDDD), reported | 0.736 µA | | | | active, CI of bd824be |
+| Power-down analog current (VDDA and IBIAS pin) | | | 0.257 µA | 1 µA | powerdown, CI of bd824be |
+| Wake-up, release to within 0.1 % | 89.5 µs | 181.9 µs | 73.1 µs | 400 µs | wakeup, CI of bd824be |
+| Loop error at 27 °C against the line through −40 and 125 °C | −126.0 ppm | −41.1 ppm | −18.5 ppm | ±300 ppm (stretch ±100) | loop_temp, CI of bd824be, schematic (pending: extracted) |
+| Supply sensitivity, 1.08 to 1.32 V, at −40 / 125 °C | 44.4 / 59.6 ppm | 176.6 / 158.5 ppm | 168.2 / 1.5 ppm | 500 ppm | supply, CI of bd824be |
+| K/(f/16), largest deviation over IBIAS 0.8, 1.0, 1.2 µA | 2.9 % | 3.8 % | 12.8 % | 20 % (project) | loop_gain, CI of bd824be |
+| Phase margin from the loop-gain arithmetic | 62.7° | 62.9° | 64.9° | | loop_gain, CI of bd824be |
+| CMFB phase margin, lowest over the corner and −40 and 125 °C | | | 72.2° | 60° (project) | filter_ac, CI of bd824be |
+| Chopper break-before-make gap | 2.84 ns | 3.57 ns | 2.64 ns | 1 ns (project) | clkgen, CI of bd824be |
+| PH1 to PH2 non-overlap | 74.9 ns | 74.8 ns | 74.9 ns | 1 ns (project) | clkgen, CI of bd824be |
+| DC current out of node A, each phase held | | | 69.8 pA extracted, 63.9 pA schematic | 80 pA | bridge_dc, CI of bd824be (signoff/navset_bridge.toml and signoff/navset.toml) |
+| Filter DC gain, lowest over the corner, −40 and 125 °C | | 81.9 dB at 125 °C, extracted | 80.5 dB at 125 °C, schematic | 80 dB (project) | filter_gain on the extraction (signoff/navset_filter.toml) and filter_ac on the schematic, CI of bd824be |
+| VCO free-running f·Rs·C at zero control, at −40 and 125 °C, 1.08 and 1.32 V | | 0.964 to 1.051 over every corner | | 0.9 to 1.1 (project) | vco_free, CI of bd824be |
+| Filter residual offset at −40, 27, 125 °C, no mismatch | +9.9, +11.9, +18.7 µV | | | | filter_offset, dev run with signoff sim |
+| Its share of the loop error, 10 mismatch samples | −39.3 to +30.6 ppm | | | ±30 ppm (project, pending) | filter_offset, CI of bd824be |
+| Bridge alone at balance, line error, 10 mismatch samples | −67.2 to −65.0 ppm | | | ±100 ppm (project) | bridge_mismatch, CI of bd824be |
 
-In the clean-clone CI run of commit bf5d3a6, where the loop benches simulate every block's schematic, the lock bench gave |f·Rs·C − 1| of 0.425 % (f·Rs·C 1.00425), 0.417 % and 0.504 % at tt, ss_cold and ff_hot, 18.5 CPU-s per loop cycle at tt with 1 522 time points each and about 15 ngspice processes on the 8 cores, and the loop_temp runs at tt started 11.8, −22.2 and 38.6 ppm from their final frequency at 27, −40 and 125 °C; the rest of that run had not finished when this README was written. The near-lock runs that finished in the run of 0f32d3e started 48 ppm (tt) and 16 ppm (ss_cold) from their final frequency; the lock run at ff_hot started 331 ppm away and took 49 loop cycles. With the extracted bridge the loop locks about 0.5 % below 1/(Rs·C), where the schematic locks 0.2 to 0.3 % above it, because the switched plate carries 9.9 fF of extracted wiring, which adds to C. The crossings outside CI and their misses are in the note "Crossings".
+The loop error at tt, −126.0 ppm, was −87.1 ppm in the CI run of bf5d3a6, where loop_temp settled its runs to 5 ppm; now every near-lock run settles to 20 ppm, and the −40 °C runs, whose final frequency still drifts by 20 to 60 ppm for 30 to 50 loop cycles, stop before the drift ends. The figure is therefore known to about ±40 ppm, enough for the ±300 ppm limit, and the stretch goal of ±100 ppm is missed at tt in this run. The near-lock runs started within 100 ppm of their final frequency except at ff and 125 °C (215 and 269 ppm at 1.08 and 1.32 V). With the drawn bridge and filter extracted, dev runs locked at f·Rs·C 0.99479 at tt and gave a loop error of +46.7 ppm at ff_hot (pending as loop_extraction, with its cost). The crossings outside CI and their misses are in the note "Crossings".
 
 ### Previous round
 
@@ -144,6 +151,18 @@ In the clean-clone CI run of commit 7c8160e (previous round) the lock bench at t
 The clean-clone CI run of commit bf5d3a6 did not finish within CI's 7 200 s, and the note "Cost of the transistor loop in ngspice" gives its causes and their fixes. In short: the machine ran the previous round's circuit 1.5 times slower than in the previous round (13.6 against 8.85 CPU-s per loop cycle in the lock bench); the stop-and-resume sessions kept every node, because 'delete all' also cleared their saves (up to about 2 GB a run); and the same near-lock run was simulated by up to four benches. Now the sessions give their saves again, the 17 different near-lock runs of lock, active, loop_temp and supply are made once each and shared between the benches (in spec/shared_runs of the sign-off run), every near-lock run settles to 20 ppm between its last three chopper-period averages, the wake-up stops once it has settled for good (at most 220 loop cycles after PRE), and the VCO's mirror units are instances with m (82 MOS instances instead of 101). The drawn blocks' own configurations factor their matrices with KLU, which ran the extracted filter eight times faster than Sparse 1.3 and gains nothing on the schematics; the loop configuration stays on Sparse 1.3, because KLU in ngspice 45 runs no .noise and failed the ring's operating point in vco_free.
 
 Dev runs of this round (schematic, one bench at one corner with signoff sim, several runs sharing the machine): the lock bench at tt, at the earlier 10 ppm threshold, took 73 loop cycles, 11.8 CPU-s per loop cycle with 1 504 time points each and 1 200 CPU-s in all, and gave f·Rs·C 1.00430; the wake-up at tt settled in 89.5 µs and stopped after 137 loop cycles (1 677 CPU-s, 12.2 CPU-s per loop cycle). With both drawn blocks extracted the near-lock runs took 19 to 23 CPU-s per loop cycle and started 377 to 797 ppm from their final frequency (pending as loop_extraction).
+
+The clean-clone CI run of commit bd824be took 62.4 minutes (3 744 s) on the 8 cores, of which the loop configuration took about 61 minutes. The 17 shared near-lock runs took 25 to 73 loop cycles (tt at 27 °C: 33 cycles, 12.6 CPU-s per loop cycle, 1 521 time points each) and 304 to 1 163 CPU-s each. CPU printed by each bench run of that CI run (a bench that read a shared run made by another prints only its own CPU):
+
+| Bench (corners) | CPU-s |
+|---|---|
+| lock (tt, ss_cold, ff_hot), active (tt) | 0, 1 420, 927; 708 |
+| loop_temp (tt, ss_cold, ff_hot) | 1 982, 1 901, 1 404 |
+| supply (tt, ss_cold, ff_hot at −40 and 125 °C) | 2 414 and 1 463, 1 653 and 726, 1 316 and 1 159 |
+| wakeup (tt, ss_cold, ff_hot) | 1 759, 2 200, 1 611 |
+| loop_gain (tt, ss_cold, ff_hot) | 281, 328, 199 |
+| bridge_balance (tt) | 480 |
+| filter_offset, bridge_mismatch (10 samples each at tt) | 100 to 133 and 67 to 87 a sample |
 
 ## Files
 
