@@ -71,6 +71,8 @@ lock, active, loop_temp and supply ask for 25 near-lock runs, of which 17 differ
 
 The wake-up bench stops once the loop has settled for good instead of after a fixed 150 loop cycles (navset.wakeup.settled_for_good): three chopper periods within 100 ppm, less than 100 ppm of the approach left by its geometric tail, and four chopper periods inside the band after the last one outside it. The final frequency is extrapolated along that tail, so a run stopped early gives the settling time of a long run (test case: within one chopper period). It runs at most 220 loop cycles after PRE, 469 µs at ss_cold, past the 400 µs limit.
 
+With these fixes the clean-clone CI run of commit bd824be passed in 62.4 minutes. Its 17 near-lock runs took 25 to 73 loop cycles and 304 to 1 163 CPU-s each, 9.8 to 17.9 CPU-s per loop cycle; the three wake-up runs took 1 611 to 2 200 CPU-s and stopped after 137 to 166 loop cycles. The loop error at tt came out at −126.0 ppm against −87.1 ppm at the 5 ppm threshold of the run of bf5d3a6: the −40 °C runs drift by 20 to 60 ppm for 30 to 50 loop cycles, and at 20 ppm they stop before the drift ends, so the loop error is known to about ±40 ppm.
+
 ## The loop on the extracted bridge and filter
 
 With both drawn blocks extracted and KLU, and 9 to 11 runs on the eight cores, the near-lock runs took 19 to 23 CPU-s a loop cycle (1 548 time points a cycle at tt) and started 377 to 797 ppm from their final frequency, so they needed 81 to 89 loop cycles to the 10 ppm threshold of the dev code: lock at tt 2 520 CPU-s, loop_temp at ff_hot 6 721 CPU-s (dev runs). On the schematics the starts lie 12 to 58 ppm away at tt and ss_cold. The 17 near-lock runs would need over 30 000 CPU-s that way, more than CI's 90 minutes on 8 cores can hold with the wake-up and block benches, so the loop benches simulate the schematics (pending as loop_extraction). Those dev runs gave f·Rs·C 0.99479 at tt and a loop error of +46.7 ppm at ff_hot on the extracted blocks.

@@ -35,4 +35,4 @@ A whole-loop loop_temp run at tt with the 4 µm NMOS chopper started its 125 °C
 
 ## Later: the loop on the extracted blocks
 
-With the bridge and the filter both extracted, dev runs of lock at tt, loop_temp at ff_hot and supply at ss_cold (this round's shared near-lock runs, KLU) started 155 to 797 ppm from their final frequency, and the final frequency went on moving for 40 to 60 loop cycles (lock at tt: first chopper period 162 ppm from the running final after 25 cycles, 386 ppm after 81). The extracted loop at tt locked at f·Rs·C 0.99479 against 1.00430 on the schematics; most of that 0.95 % is the 9.9 fF of wiring on the bridge's switched plate, which adds to C, and which the bridge-alone balance also holds. The start procedure aims at that balance, and the extracted loop's lock lay 428 ppm below it (start_ppm), against 40 ppm in the same dev run on the schematics. Where those 390 ppm come from (a dynamic offset of the extracted filter, or the filter's extracted input wiring against the balance's 60 fF stand-in) is not isolated yet; the loop benches simulate the schematics (pending as loop_extraction).
+With the bridge and the filter both extracted, dev runs of lock at tt, loop_temp at ff_hot and supply at ss_cold (this round's shared near-lock runs, KLU) started 155 to 797 ppm from their final frequency, and the final frequency went on moving for 40 to 60 loop cycles (lock at tt: first chopper period 162 ppm from the running final after 25 cycles, 386 ppm after 81). The extracted loop at tt locked at f·Rs·C 0.99479 against 1.00430 on the schematics; most of that 0.95 % is the 9.9 fF of wiring on the bridge's switched plate, which adds to C, and which the bridge-alone balance also holds. The start procedure aims at that balance, and the extracted loop's lock lay 428 ppm below it (start_ppm), against 40 ppm in the same dev run on the schematics. Two dev runs on the extracted blocks narrow it down (signoff sim at tt with a scratch configuration under build/, not kept, that includes signoff/navset.toml and adds the two layouts and KLU). The bridge-alone balance on the extracted bridge gives f·Rs·C 0.99522 at 27 °C, 430 ppm above the extracted loop's 0.99479, so the start procedure aimed where it should. filter_offset on the extracted filter gives +28.8, +31.2 and +40.1 µV at −40, 27 and 125 °C against +9.9, +11.9 and +18.7 µV on the schematic; at the 2.5 to 3.3 ppm per µV found above, the static offset accounts for 80 to 100 ppm of the 430 (and for 30 to 40 ppm on the schematic). The other 330 to 350 ppm arise only with the extracted filter in the running loop, where its chopper and input wiring act on node A cycle by cycle, which neither the balance bench (a 60 fF stand-in for the filter's input) nor filter_offset (ideal DC sources) holds. That is not isolated yet; the loop benches simulate the schematics (pending as loop_extraction).
