@@ -87,7 +87,7 @@ The figures of this round come from the runs named in each row. "Extracted" mean
 | Filter DC gain, lowest over the corner, −40 and 125 °C | | 81.9 dB at 125 °C, extracted | 80.5 dB at 125 °C, schematic | 80 dB (project) | filter_gain on the extraction (signoff/navset_filter.toml) and filter_ac on the schematic, CI of bd824be |
 | VCO free-running f·Rs·C at zero control, at −40 and 125 °C, 1.08 and 1.32 V | | 0.964 to 1.051 over every corner | | 0.9 to 1.1 (project) | vco_free, CI of bd824be |
 | Filter residual offset at −40, 27, 125 °C, no mismatch | +9.9, +11.9, +18.7 µV | | | | filter_offset, dev run with signoff sim |
-| Its share of the loop error, 10 mismatch samples | −39.3 to +30.6 ppm | | | ±30 ppm (project, pending) | filter_offset, CI of bd824be |
+| Its share of the loop error, 10 mismatch samples | −39.3 to +30.6 ppm | | | ±30 ppm (project, pending; cause in the note "The filter's residual offset with mismatch") | filter_offset, CI of bd824be |
 | Bridge alone at balance, line error, 10 mismatch samples | −67.2 to −65.0 ppm | | | ±100 ppm (project) | bridge_mismatch, CI of bd824be |
 
 The loop error at tt, −126.0 ppm, was −87.1 ppm in the CI run of bf5d3a6, where loop_temp settled its runs to 5 ppm; now every near-lock run settles to 20 ppm, and the −40 °C runs, whose final frequency still drifts by 20 to 60 ppm for 30 to 50 loop cycles, stop before the drift ends. The figure is therefore known to about ±40 ppm, enough for the ±300 ppm limit, and the stretch goal of ±100 ppm is missed at tt in this run. The near-lock runs started within 100 ppm of their final frequency except at ff and 125 °C (215 and 269 ppm at 1.08 and 1.32 V). With the drawn bridge and filter extracted, dev runs locked at f·Rs·C 0.99479 at tt and gave a loop error of +46.7 ppm at ff_hot (pending as loop_extraction, with its cost). The crossings outside CI and their misses are in the note "Crossings".
