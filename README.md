@@ -66,7 +66,7 @@ In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1
 
 ## Results
 
-The figures of this round come from the runs named in each row. "Extracted" means the block's Magic extraction through signoff; everything else is the schematic. "CI of bd824be" is the clean-clone .ci/run of commit bd824be, which passed in 62.4 minutes with SIGNOFF OPEN (every miss on the pending list); the loop benches there simulate every block's schematic.
+The figures of this round come from the runs named in each row. "Extracted" means the block's Magic extraction through signoff; everything else is the schematic. "CI of bd824be" is the clean-clone .ci/run of commit bd824be, which passed in 62.4 minutes with SIGNOFF OPEN (every miss on the pending list); the loop benches there simulate every block's schematic. lock, active, loop_temp and supply share their near-lock runs: where two of them need the loop at the same corner, temperature and supply, the figures of both come from one run, made by whichever bench asked first (lock at tt printed the run that active made); the note "Cost of the transistor loop in ngspice" gives why and what separate runs would cost.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench, run |
 |---|---|---|---|---|---|

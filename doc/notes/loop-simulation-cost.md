@@ -67,7 +67,9 @@ KLU cannot run .noise in ngspice 45 ("Noise simulation is not (yet) supported wi
 
 ## Shared near-lock runs
 
-lock, active, loop_temp and supply ask for 25 near-lock runs, of which 17 differ: lock at each corner is loop_temp's run at the corner's own temperature, active is lock at tt, and supply's runs at −40 °C and 1.08 V at ss_cold, at 125 °C and 1.08 V at ss_cold, at −40 °C and 1.32 V at ff_hot and at 125 °C and 1.32 V at ff_hot are loop_temp's. Each run is made once, in spec/shared_runs of the sign-off run's folder, by the first bench that asks for it; a bench that asks while it is being made waits on its lock file and reads its figures (navset.loop.shared_near_lock). The folder's name holds a digest of the corner's header without comments, the cells and the bench sources, so only identical decks are shared. Every near-lock run now settles to one threshold, 20 ppm between the last three chopper-period averages, with the 17·ln(1.4·e0/threshold) minimum that leaves under 15 ppm of the start error; lock and active used 50 ppm, supply 10 ppm and loop_temp 5 ppm before. The rows need far less (|f·Rs·C − 1| against 2 %, supply_ppm against 500 ppm, loop_error against 300 ppm). At 5 ppm the loop_temp runs at tt took 73 to 89 cycles in the run of bf5d3a6, and a dev run of lock at tt at 10 ppm still had 12 to 32 ppm between its last three averages after 41 to 65 cycles, because the averages wander by 10 to 30 ppm from one chopper period to the next.
+lock, active, loop_temp and supply ask for 25 near-lock runs, of which 17 differ: lock at each corner is loop_temp's run at the corner's own temperature, active is lock at tt, and supply's runs at −40 °C and 1.08 V at ss_cold, at 125 °C and 1.08 V at ss_cold, at −40 °C and 1.32 V at ff_hot and at 125 °C and 1.32 V at ff_hot are loop_temp's. Each run is made once, in spec/shared_runs of the sign-off run's folder, by the first bench that asks for it; a bench that asks while it is being made waits on its lock file and reads its figures (navset.loop.shared_near_lock). The folder's name holds a digest of the corner's header without comments, the cells and the bench sources, so only identical decks are shared. The first CI attempt with shared runs made three separate runs at tt and 27 °C, because the digest took in the comment line with which the sign-off command heads each bench's cells ("* The cells of bench lock"); it was stopped, and the digest now drops comment lines from the cells as from the header (test: cells that differ only in that comment share a run). Sharing means that a bench's figure can come from a run that another bench of the same sign-off run made, at the same corner and from the same deck text; lock at tt in the CI run of bd824be printed the run that active made. A bench that makes all its own runs would add 8 near-lock runs, about 7 000 CPU-s, which the CI run of bd824be (62.4 minutes, the 8 cores nearly full) could not hold within the 75 minutes of the simulation budget.
+
+Every near-lock run now settles to one threshold, 20 ppm between the last three chopper-period averages, with the 17·ln(1.4·e0/threshold) minimum that leaves under 15 ppm of the start error; lock and active used 50 ppm, supply 10 ppm and loop_temp 5 ppm before. The rows need far less (|f·Rs·C − 1| against 2 %, supply_ppm against 500 ppm, loop_error against 300 ppm). At 5 ppm the loop_temp runs at tt took 73 to 89 cycles in the run of bf5d3a6, and a dev run of lock at tt at 10 ppm still had 12 to 32 ppm between its last three averages after 41 to 65 cycles, because the averages wander by 10 to 30 ppm from one chopper period to the next.
 
 The wake-up bench stops once the loop has settled for good instead of after a fixed 150 loop cycles (navset.wakeup.settled_for_good): three chopper periods within 100 ppm, less than 100 ppm of the approach left by its geometric tail, and four chopper periods inside the band after the last one outside it. The final frequency is extrapolated along that tail, so a run stopped early gives the settling time of a long run (test case: within one chopper period). It runs at most 220 loop cycles after PRE, 469 µs at ss_cold, past the 400 µs limit.
 
