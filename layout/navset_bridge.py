@@ -280,17 +280,22 @@ for role, xs in chains.items():
             pin(upper_pins, net, xs[k + 1], ROW_Y - 0.6)
 route(top_links, {net: ROW_Y + UNIT_L + 2.0 + k for k, net in enumerate(top_links)})
 
-# park divider, four 1 um units each for R3 and R4
-PARK_L = 238.75
-park_x = row_x - 8 * 3.0 - 4.0
-for index in range(8):
-    ux = park_x + index * 3.0
-    place("rhigh", ux, ROW_Y, w="1u", l="238.75u", b="0")
-    if index < 7:
-        y = ROW_Y + PARK_L + 0.15 if index % 2 == 0 else ROW_Y - 0.41
-        box("Metal1", ux + 0.02, y, ux + 3.98, y + 0.26)
-for index, net in ((0, "TOP"), (3, "PARK"), (7, "VSS")):
-    cx = park_x + index * 3.0 + 0.5
+# park divider, R3 and R4 as one bent resistor each
+# The kit's model counts each bend as 2 (w - 0.04 um) / 1.85 + ps of length, so the four stripes
+# are shortened by that to keep the simulated resistance at the schematic's 955 um.
+PARK_W, PARK_PS, PARK_BENDS = 1.0, 0.18, 3
+PARK_STRIPE = round((955.0 - PARK_BENDS * (2 * (PARK_W - 0.04) / 1.85 + PARK_PS)) / (PARK_BENDS + 1) / 0.005) * 0.005
+park_width = (PARK_BENDS + 1) * (PARK_W + PARK_PS) - PARK_PS
+park_x = row_x - 6.0 - 2 * park_width - 2.0
+park_pads = []
+for ux in (park_x, park_x + park_width + 2.0):
+    cell = place("rhigh", ux, ROW_Y, w="1u", l=f"{PARK_STRIPE:.3f}u", b=str(PARK_BENDS), ps="0.18u")
+    park_pads += sorted((b.moved(ux, ROW_Y) for b in shapes_of(cell, "Metal1")), key=lambda b: b.left)
+
+# join R3 to R4 under the row and drop TOP, PARK and VSS to the channel
+box("Metal1", park_pads[1].left, park_pads[1].bottom, park_pads[2].right, park_pads[2].top)
+for pad, net in ((park_pads[0], "TOP"), (park_pads[1], "PARK"), (park_pads[3], "VSS")):
+    cx = pad.center().x
     box("Metal1", cx - 0.48, ROW_Y - 0.95, cx + 0.48, ROW_Y - 0.15)
     via12(cx, ROW_Y - 0.6)
     pin(upper_pins, net, cx, ROW_Y - 0.6)

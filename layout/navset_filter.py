@@ -134,6 +134,25 @@ def resistor(x, y, w, l, units, ends, channel, up=True, pitch=None):
     return xs[-1] + w + 1.0
 
 
+def serpentine(x, y, w, l, bends, ends, channel):
+    """One rhigh of length l bent into bends + 1 stripes standing on the channel side at y."""
+    space = 0.18
+    # The kit's model counts each bend as 2 (w - 0.04 um) / 1.85 + ps of length, so shorten the
+    # stripes by that to keep the simulated resistance at the schematic's.
+    stripe = round((l - bends * (2 * (w - 0.04) / 1.85 + space)) / (bends + 1) / 0.005) * 0.005
+    cell = layout.create_cell('rhigh', 'SG13_dev', dict(model='res_rhigh', w=f'{w:g}u', l=f'{stripe:.3f}u',
+                                                        b=str(bends), ps=f'{space:g}u'))
+    target.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    # contacts at the first and the last stripe
+    pads = sorted((it.shape().dbbox().moved(x, y) for it in cell.begin_shapes_rec(layout.layer(*METAL[1]))
+                   if not it.shape().is_text()), key=lambda box: box.center().x)
+    for net, pad in ((ends[0], pads[0]), (ends[1], pads[-1])):
+        via(pad.center().x, pad.center().y, 1, 3)
+        pin(channel, net, pad.center().x, pad.center().y)
+    return x + (bends + 1) * (w + space) - space + 1.0
+
+
 def tap(kind, x0, x1, y, net, channel):
     """Substrate or well tap strip from x0 to x1 with its pin at the left end."""
     pcell(kind, x0, y, w=f'{x1 - x0:g}u', l='1u')
@@ -157,6 +176,9 @@ class Row:
     def res(self, w, l, units, a, b):
         up = self.channel == 'p'
         self.x = resistor(self.x + 1.0, 0.0, w, l, units, (a, b), self.channel, up=up) + 0.5
+
+    def bent(self, w, l, stripes, a, b):
+        self.x = serpentine(self.x + 1.0, 0.0, w, l, stripes - 1, (a, b), self.channel) + 0.5
 
     def start(self):
         self.group = self.x
@@ -189,6 +211,8 @@ for drain, gate, source in (('VA', 'CHOP', 'g1'), ('VA', 'CHOPB', 'g2'), ('VB', 
 rn.end_ptap()
 
 # input pair, tail, degeneration halves and tail resistor about one centre
+# The tail halves stay chains of straight units. Bent at 3 um wide, each bend would give the kit's
+# model 2.8 um less length than the centre line that LVS compares, 3 % of a half.
 rn.res(3, 183.75, 3, 'tail', 'rtm')
 rn.res(3, 32.5, 1, 's1', 'rd1')
 rn.res(3, 32.5, 1, 'sm', 'rd2')
@@ -277,12 +301,12 @@ rp.res(2, 40, 1, 'rlb', 'sb')
 rp.res(2, 40, 1, 'rla', 'sa')
 
 # bias, cascode gate, divider, CMFB tail and mirror resistors
-rp.res(0.5, 900, 9, 'ra', 'VSS')
-rp.res(0.5, 3200, 32, 'CMI', 'vcp')
-rp.res(0.5, 3600, 36, 'dtop', 'vref')
-rp.res(0.5, 4400, 44, 'vref', 'VSS')
-rp.res(0.5, 916, 8, 'tct', 'VSS')
-rp.res(0.5, 355, 4, 'VDDA', 'sdl')
+rp.bent(0.5, 900, 9, 'ra', 'VSS')
+rp.bent(0.5, 3200, 32, 'CMI', 'vcp')
+rp.bent(0.5, 3600, 36, 'dtop', 'vref')
+rp.bent(0.5, 4400, 44, 'vref', 'VSS')
+rp.bent(0.5, 916, 8, 'tct', 'VSS')
+rp.bent(0.5, 355, 4, 'VDDA', 'sdl')
 
 # link zone and capacitor array to the right of the rows
 target = top
