@@ -23,6 +23,11 @@ XF vdd 0 va vq chop chopb ibf pd pre vop von cmfb cmfb navset_filter
 Clo vop 0 50f
 Clv von 0 50f
 
+* start the operating point near the common mode that the CMFB sets
+* Without it the extracted filter's operating point at ss_cold and -40 C failed gmin and source
+* stepping and fell back to a transient that left the outputs 0.15 V high.
+.nodeset v(vop)={0.55*vdd} v(von)={0.55*vdd} v(cmfb)={0.59*vdd}
+
 .control
 op
 ac lin 1 1e-6 1e-6

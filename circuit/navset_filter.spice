@@ -31,10 +31,10 @@ XMt sm nref tail VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XRt tail VSS VSS rhigh w=3u l=367.5u $ sets 2 x 0.51 uA at typical
 
 * demodulator at the NMOS cascode sources
-XMd1 d1 CHOP c1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low Ron against the cascode source impedance
-XMd2 d2 CHOP c2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMd1
-XMd3 d1 CHOPB c2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMd1
-XMd4 d2 CHOPB c1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMd1
+XMd1 d1 CHOP c1 VSS sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Ron of a 1 um minimum switch and half its Vt spread, because its Ron mismatch is not chopped
+XMd2 d2 CHOP c2 VSS sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMd1
+XMd3 d1 CHOPB c2 VSS sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMd1
+XMd4 d2 CHOPB c1 VSS sg13_lv_nmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMd1
 
 * NMOS cascodes and boosters
 * Each booster is a self-cascoded pair of NMOS with both gates on the cascode source. Its source sits

@@ -231,10 +231,10 @@ rn.res(3, 183.75, 3, 'rtm', 'VSS')
 
 # demodulator
 rn.start()
-rn.nmos(1, 0.13, 1, 'd1', 'CHOP', 'c1')
-rn.nmos(1, 0.13, 1, 'd2', 'CHOP', 'c2')
-rn.nmos(1, 0.13, 1, 'd1', 'CHOPB', 'c2')
-rn.nmos(1, 0.13, 1, 'd2', 'CHOPB', 'c1')
+rn.nmos(2, 0.25, 1, 'd1', 'CHOP', 'c1')
+rn.nmos(2, 0.25, 1, 'd2', 'CHOP', 'c2')
+rn.nmos(2, 0.25, 1, 'd1', 'CHOPB', 'c2')
+rn.nmos(2, 0.25, 1, 'd2', 'CHOPB', 'c1')
 
 # cascodes, boosters and follower
 rn.nmos(4, 2, 1, 'VON', 'vcn1', 'c1')
