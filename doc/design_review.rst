@@ -82,7 +82,7 @@ Cases of the second review
      - IBIAS could keep flowing in power-down, and the power-down row measured VDDA only.
      - blocks powerdown_current
      - PD opens the IBIAS path with a PMOS series switch, so the pin rises to the reference's rail. The powerdown bench keeps its reference on and adds the pin current to analog_current_ua.
-     - Fixed. powerdown at ff_hot in CI, and two planted faults that the row catches in the CI run of bd824be: tests/faults/bridge_header_always_on.patch and tests/faults/bias_input_switch_on.patch, which ties the PMOS switch's gate to VSS so that the pin keeps sinking its current (1.254 µA at ff_hot in a dev run of the patched copy).
+     - Fixed. powerdown at ff_hot in CI, and the planted fault tests/faults/bias_input_switch_on.patch, which ties the PMOS switch's gate to VSS so that the pin keeps sinking its current (1.254 µA at ff_hot in a dev run of the patched copy), must fail it. The bridge's header fault (tests/faults/bridge_header_always_on.patch) changes only the bridge's schematic, which the loop configuration no longer simulates, so the bridge's own LVS catches it.
    * - 4
      - Rows with only an upper limit passed any negative error, because their figures were signed.
      - blocks supply_sensitivity, model_agreement, wait_settling

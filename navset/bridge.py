@@ -279,7 +279,7 @@ def balance_run(conditions, name, product, rc, va, cycles=RUN_CYCLES, reltol=spi
     if clocked:
         pulses = window_pulses(period, BENCH_WINDOWS)
         deck, title = "bridge_clocked.sp", "NAVSET bridge on bench clocks"
-    body = spice.template(deck, va=f"{va:.9g}", options=spice.solver_options(reltol),
+    body = spice.template(deck, va=f"{va:.9g}", options=spice.solver_options(reltol, klu=True),
                           tmax=spice.MAX_STEP, stop=f"{stop:.9g}", wave=f"{name}_wave.txt", **pulses)
     spice.run(conditions, name, body, title)
     cpu = spice.CPU[name] - before

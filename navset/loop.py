@@ -322,7 +322,7 @@ def near_lock(conditions, name, threshold_ppm, currents=False, reltol=spice.RELT
 def loop_deck(presets, reltol):
     """The near-lock deck with these presets."""
     return spice.template("near_lock.sp", sources=sources(), core=spice.CORE, presets=ic_card(presets),
-                          options=spice.solver_options(reltol))
+                          options=spice.solver_options(reltol, klu=True))
 
 
 def trial_run(conditions, name, body, period, cycles=meter.CHOPPER_CYCLES + SKIPPED_CYCLES + 0.5):

@@ -50,7 +50,7 @@ def run_offset(conditions, name):
     period = CHOPPER_DIVIDE * rs * c
     # The filter alone has no clock-generator snap to hold the step down, so a period of about
     # 10 us takes 50 ns steps between the chopper edges.
-    body = spice.template("filter_offset.sp", options=spice.solver_options(spice.RELTOL), tmax=MAX_STEP,
+    body = spice.template("filter_offset.sp", options=spice.solver_options(spice.RELTOL, klu=True), tmax=MAX_STEP,
                           step=f"{STEP:g}", **chopper_timing(period))
     found = spice.run(conditions, name, body, "NAVSET filter residual offset")
     try:

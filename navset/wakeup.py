@@ -94,7 +94,7 @@ def bench_wakeup(conditions):
     after_pre = RELEASE + PRECHARGE
     pd, pre = sequencer_inputs()
     body = spice.template("wakeup.sp", sources=loop.sources(pd_input=pd, pre_input=pre, rail_start="0"), core=spice.CORE,
-                          options=spice.solver_options())
+                          options=spice.solver_options(klu=True))
     wave = conditions.folder / "wakeup_fout.txt"
     session = spice.Session(conditions, "wakeup", body, "NAVSET wake-up from power-down")
     try:

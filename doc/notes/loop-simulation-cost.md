@@ -77,4 +77,18 @@ With these fixes the clean-clone CI run of commit bd824be passed in 62.4 minutes
 
 ## The loop on the extracted bridge and filter
 
-With both drawn blocks extracted and KLU, and 9 to 11 runs on the eight cores, the near-lock runs took 19 to 23 CPU-s a loop cycle (1 548 time points a cycle at tt) and started 377 to 797 ppm from their final frequency, so they needed 81 to 89 loop cycles to the 10 ppm threshold of the dev code: lock at tt 2 520 CPU-s, loop_temp at ff_hot 6 721 CPU-s (dev runs). On the schematics the starts lie 12 to 58 ppm away at tt and ss_cold. The 17 near-lock runs would need over 30 000 CPU-s that way, more than CI's 90 minutes on 8 cores can hold with the wake-up and block benches, so the loop benches simulate the schematics (pending as loop_extraction). Those dev runs gave f·Rs·C 0.99479 at tt and a loop error of +46.7 ppm at ff_hot on the extracted blocks.
+With both drawn blocks extracted and KLU, and 9 to 11 runs on the eight cores, the first dev runs of the previous round took 19 to 23 CPU-s a loop cycle (1 548 time points a cycle at tt) and started 377 to 797 ppm from their final frequency, so they needed 81 to 89 loop cycles to the 10 ppm threshold of the dev code: lock at tt 2 520 CPU-s, loop_temp at ff_hot 6 721 CPU-s. That would have taken CI past its 90 minutes, so the loop benches stayed on the schematics for one round.
+
+Most of the extra cost was the filter's resistors. Its layout drew each long resistor as a chain of straight 100 µm rhigh units joined on Metal1, so its extraction held 147 rhigh instances against 11 in the schematic, and the kit's rhigh is an r3_cmc device that ngspice evaluates at every iteration. A 6 µs loop run from the same near-lock presets, run side by side with KLU, took 82.8 CPU-s on the schematics, 112.6 with both blocks extracted, and 93.1 with the extracted resistor chains merged into one instance each. Each chain is now one bent rhigh PCell, and so is each half of the bridge's park divider. The bridge's 16 matched units and their two dummies stay as drawn. The extractions now hold 20 rhigh instances each, and the same 6 µs run took 81.3 CPU-s against 64.8 on the schematics (+25 %, another pair of runs side by side).
+
+Magic reports a bent resistor's length with 2w + ps for each bend, while sign-off hands the simulator the PCell's stripe length and bend count, and the kit's model counts 2(w − 0.04 µm)/1.85 + ps for each bend. The stripes are shortened by the model's length per bend, which keeps every simulated resistance within 0.003 % of the schematic's and leaves Magic's length 0.30 to 0.49 % long, inside LVS's 1 %. The filter's tail resistor stays as two chains of three straight 3 µm units, because at that width the two counts differ by 2.8 µm a bend, 3 % of a tail half, which LVS refuses.
+
+The loop configuration now simulates both extractions in every bench. The command benches give their transient decks the KLU option (navset.spice.solver_options). The deck benches and the VCO-only decks stay on Sparse 1.3, because KLU runs no .noise and failed the ring's operating point in vco_free. Dev runs of this round on the extracted blocks (signoff sim, five to eight runs on the eight cores):
+
+| Bench at corner | Loop cycles | CPU-s a loop cycle | CPU-s |
+|---|---|---|---|
+| lock at tt | 49 | 15.15 | 1 427, of which 742 in the loop run |
+| loop_temp at ff_hot, −40, 27 and 125 °C | 49, 57, 73 | 13.96, 12.78, 12.25 | 3 965 |
+| wakeup at tt | 135 | 15.72 | 2 122 |
+
+These lock and loop_temp runs also made a bridge run loaded by the filter (the note "Near-lock start"), 240 CPU-s each, which the benches no longer make. A near-lock run spends about 450 CPU-s before its loop run (two bridge-alone balance runs, the VCO sweep, operating points, the lead run and one or two trial runs of 9.5 loop cycles).

@@ -35,4 +35,19 @@ A whole-loop loop_temp run at tt with the 4 µm NMOS chopper started its 125 °C
 
 ## Later: the loop on the extracted blocks
 
-With the bridge and the filter both extracted, dev runs of lock at tt, loop_temp at ff_hot and supply at ss_cold (this round's shared near-lock runs, KLU) started 155 to 797 ppm from their final frequency, and the final frequency went on moving for 40 to 60 loop cycles (lock at tt: first chopper period 162 ppm from the running final after 25 cycles, 386 ppm after 81). The extracted loop at tt locked at f·Rs·C 0.99479 against 1.00430 on the schematics; most of that 0.95 % is the 9.9 fF of wiring on the bridge's switched plate, which adds to C, and which the bridge-alone balance also holds. The start procedure aims at that balance, and the extracted loop's lock lay 428 ppm below it (start_ppm), against 40 ppm in the same dev run on the schematics. Two dev runs on the extracted blocks narrow it down (signoff sim at tt with a scratch configuration under build/, not kept, that includes signoff/navset.toml and adds the two layouts and KLU). The bridge-alone balance on the extracted bridge gives f·Rs·C 0.99522 at 27 °C, 430 ppm above the extracted loop's 0.99479, so the start procedure aimed where it should. filter_offset on the extracted filter gives +28.8, +31.2 and +40.1 µV at −40, 27 and 125 °C against +9.9, +11.9 and +18.7 µV on the schematic; at the 2.5 to 3.3 ppm per µV found above, the static offset accounts for 80 to 100 ppm of the 430 (and for 30 to 40 ppm on the schematic). The other 330 to 350 ppm arise only with the extracted filter in the running loop, where its chopper and input wiring act on node A cycle by cycle, which neither the balance bench (a 60 fF stand-in for the filter's input) nor filter_offset (ideal DC sources) holds. That is not isolated yet; the loop benches simulate the schematics (pending as loop_extraction).
+With the bridge and the filter both extracted, dev runs of lock at tt, loop_temp at ff_hot and supply at ss_cold (this round's shared near-lock runs, KLU) started 155 to 797 ppm from their final frequency, and the final frequency went on moving for 40 to 60 loop cycles (lock at tt: first chopper period 162 ppm from the running final after 25 cycles, 386 ppm after 81). The extracted loop at tt locked at f·Rs·C 0.99479 against 1.00430 on the schematics; most of that 0.95 % is the 9.9 fF of wiring on the bridge's switched plate, which adds to C, and which the bridge-alone balance also holds. The start procedure aims at that balance, and the extracted loop's lock lay 428 ppm below it (start_ppm), against 40 ppm in the same dev run on the schematics. Two dev runs on the extracted blocks narrow it down (signoff sim at tt with a scratch configuration under build/, not kept, that includes signoff/navset.toml and adds the two layouts and KLU). The bridge-alone balance on the extracted bridge gives f·Rs·C 0.99522 at 27 °C, 430 ppm above the extracted loop's 0.99479, so the start procedure aimed where it should. filter_offset on the extracted filter gives +28.8, +31.2 and +40.1 µV at −40, 27 and 125 °C against +9.9, +11.9 and +18.7 µV on the schematic; at the 2.5 to 3.3 ppm per µV found above, the static offset accounts for 80 to 100 ppm of the 430 (and for 30 to 40 ppm on the schematic). The other 330 to 350 ppm arise only with the extracted filter in the running loop, where its chopper and input wiring act on node A cycle by cycle, which neither the balance bench (a 60 fF stand-in for the filter's input) nor filter_offset (ideal DC sources) holds. That is not isolated yet, and the next section narrows it with the filter in the bridge run.
+
+## The extracted loop's lock against the bridge-alone balance
+
+Dev runs of this round with the bent resistors (signoff sim, extracted bridge and filter) gave these final frequencies against the bridge-alone balance that the start aims at:
+
+| Conditions | Bridge-alone balance | Loaded balance | Loop lock | Lock against the bridge alone |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 °C | 744 178 Hz | 743 990 Hz | 743 805 Hz | −501 ppm |
+| ff, 1.32 V, −40 °C | 946 545 Hz | 946 341 Hz | 946 076 Hz | −496 ppm |
+| ff, 1.32 V, 27 °C | 1 101 285 Hz | 1 101 121 Hz | 1 100 668 Hz | −560 ppm |
+| ff, 1.32 V, 125 °C | 1 385 738 Hz | 1 385 537 Hz | 1 384 453 Hz | −928 ppm |
+
+The loaded balance comes from a third bridge run at the bridge-alone balance, with the bias and the filter in place of the 60 fF stand-in and the filter's outputs held at one voltage (24 loop cycles, the first 8 skipped). It moves the balance by −145 to −253 ppm, where on the schematics at tt the same bench put the balance 17 ppm above the loop's lock, against 90 ppm for the bridge alone. On the extraction it accounts for a third to a fifth of the offset, so the rest arises with the VCO and its real clock edges in the loop and is not isolated. The loaded run cost 240 CPU-s and saved about 11 loop cycles (about 170 CPU-s) at tt, so the benches do not make it.
+
+A second attempt took the lock from the first trial instead: the first trial ran two chopper periods, and the start aimed where their two averages head on a geometric approach with half of the remaining error taken each chopper period (dev run of lock at tt). It failed because the loop hardly moves in its first two chopper periods. Node A starts at its steady value for the balance, and it follows a frequency error only through its own pole of about 16 loop cycles, so the two averages of that trial were 743 601 and 743 602 Hz while the loop settled at 743 805 Hz. The start stays at the bridge-alone balance, so the extracted near-lock runs start about 500 to 930 ppm above their final frequency, and the settle rule's minimum alone then asks for 60 to 71 loop cycles (pending as near_lock_start).
