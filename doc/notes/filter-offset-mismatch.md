@@ -45,4 +45,6 @@ Three attempts, each with filter_offset at tt and 10 samples on the schematic:
 
 Moving the demodulator to the cascode drains was set aside by arithmetic: swapping the drain nodes (about 5 fF each) between VOP and VON at 80 to 93 kHz acts as about 1.1 GΩ across the output, where 80 dB at a Gm of 4 µS needs more than 2.4 GΩ, and filter_ac, which holds the chopper in one phase, would not show it. A second cascode that gave the demodulator a low-impedance node does not fit, because the NMOS cascode keeps only 0.11 V of VDS at ff_hot and 125 °C.
 
-The 2 µm by 0.25 µm switches meet the row on the schematic with 0.4 ppm to spare, so the row is met only by a hair. Sample 8 sits near −29.5 ppm whatever the switch size, so another source drives it; the degeneration and load resistors, the PMOS cascodes and the input switches' length mismatch have not been tried yet. The loop configuration judges the row on the extracted filter, whose devices draw other random values from the same seeds.
+The 2 µm by 0.25 µm switches meet the row on the schematic with 0.4 ppm to spare, so the row is met only by a hair. Sample 8 sits near −29.5 ppm whatever the switch size, so another source drives it; the degeneration and load resistors, the PMOS cascodes and the input switches' length mismatch have not been tried yet. The extraction holds one more unequal term after the demodulator: CHOPB couples 2.96 fF into c1 where every other chopper line couples at most 0.84 fF into c1 or c2, because the routing script puts CHOPB's track beside c1's for about 15 µm; a shield track or another track order would remove it. The loop configuration judges the row on the extracted filter, whose devices draw other random values from the same seeds.
+
+In the clean-clone CI run of commit 83a5d96, with these switches and the extracted filter, the 10 samples gave −31.4 to +18.7 ppm, so sample 3 misses ±30 ppm by 1.4 ppm and the row stays pending. The same seeds on the extraction of the earlier filter with 1 µm switches (dev run of filter_offset, 10 samples) gave −32.2 to +38.8 ppm with two samples outside, and the offset spread with σ 110, 137 and 187 µV at −40, 27 and 125 °C.

@@ -29,4 +29,4 @@ Shorter channels lose to the reverse short-channel effect, which raises the thre
 
 ## Outcome
 
-The switch stays at 2 µm × 0.3 µm, which keeps node A within its row, and sharing_ron stands in signoff/pending as out of reach with these attempts. The effect the row guards, Ron's drift over temperature, is measured directly by the loop error on the whole loop (−233.5 ppm at ss_cold on the schematic, within ±300 ppm). A boosted gate would raise the tunnelling current exponentially with its oxide voltage at ff_hot, and a PMOS well on a buffered copy of VA needs an amplifier on node A; neither was tried.
+The switch stays at 2 µm × 0.3 µm, which keeps node A within its row, and sharing_ron stands in signoff/pending as out of reach with these attempts, whose records are in doc/attempts. The effect the row guards, Ron's drift over temperature, is measured directly by the loop error on the whole loop (−233.5 ppm at ss_cold on the schematic, within ±300 ppm). A boosted gate would raise the tunnelling current exponentially with its oxide voltage at ff_hot, and a PMOS well on a buffered copy of VA needs an amplifier on node A; neither was tried.
