@@ -96,7 +96,7 @@ The extracted loop locks 0.9 to 1.1 % lower in f·Rs·C than the schematic one, 
 
 ## Simulation cost
 
-Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The command benches factor their matrices with KLU, which takes the extracted filter's wiring capacitors eight times faster than Sparse 1.3; the deck benches and the VCO-only decks stay on Sparse 1.3, because KLU in ngspice 45 runs no .noise and failed the ring's operating point in vco_free.
+Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum step, with one ngspice thread. reltol was chosen from the same near-lock run at tt at reltol 1e-4 and 1e-6, whose locked f·Rs·C agreed within 3.1 ppm; chgtol and the step limit mend the time-step collapse of the kit's MOS model at the clock generator's latch writes (the notes "Cost of the transistor loop in ngspice" and "Time-step collapse at the clock generator"). The transient decks of the loop, wake-up, bridge balance and filter offset benches factor their matrices with KLU, which takes the extracted filter's wiring capacitors eight times faster than Sparse 1.3. The deck benches, loop_gain and the VCO-only decks stay on Sparse 1.3, because KLU in ngspice 45 runs no .noise and failed the ring's operating point in vco_free.
 
 | Block in the loop | MOS | rhigh | cap_cmim | Wiring capacitors |
 |---|---|---|---|---|

@@ -83,7 +83,7 @@ Most of the extra cost was the filter's resistors. Its layout drew each long res
 
 Magic reports a bent resistor's length with 2w + ps for each bend, while sign-off hands the simulator the PCell's stripe length and bend count, and the kit's model counts 2(w − 0.04 µm)/1.85 + ps for each bend. The stripes are shortened by the model's length per bend, which keeps every simulated resistance within 0.003 % of the schematic's and leaves Magic's length 0.30 to 0.49 % long, inside LVS's 1 %. The filter's tail resistor stays as two chains of three straight 3 µm units, because at that width the two counts differ by 2.8 µm a bend, 3 % of a tail half, which LVS refuses.
 
-The loop configuration now simulates both extractions in every bench. The command benches give their transient decks the KLU option (navset.spice.solver_options). The deck benches and the VCO-only decks stay on Sparse 1.3, because KLU runs no .noise and failed the ring's operating point in vco_free. Dev runs of this round on the extracted blocks (signoff sim, five to eight runs on the eight cores):
+The loop configuration now simulates both extractions in every bench. The transient decks of the loop, wake-up, bridge balance and filter offset benches take the KLU option (navset.spice.solver_options). The deck benches, loop_gain and the VCO-only decks stay on Sparse 1.3, because KLU runs no .noise and failed the ring's operating point in vco_free. Dev runs of this round on the extracted blocks (signoff sim, five to eight runs on the eight cores):
 
 | Bench at corner | Loop cycles | CPU-s a loop cycle | CPU-s |
 |---|---|---|---|
