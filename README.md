@@ -56,7 +56,7 @@ The bridge and the filter are drawn by one klayout.db script each (layout/navset
 | Block | Size | Area | Drawing |
 |---|---|---|---|
 | navset_bridge | 397.3 µm × 409.3 µm | 0.1626 mm² | doc/layout_navset_bridge.png |
-| navset_filter | 965.2 µm × 281.9 µm | 0.2721 mm² | doc/layout_navset_filter.png |
+| navset_filter | 965.7 µm × 281.9 µm | 0.2722 mm² | doc/layout_navset_filter.png |
 
 In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1 Rs R2 Rs R1 Rs R2 Rs, mirrored about the middle, with a dummy at each end, and R3 and R4 of the park divider are one bent rhigh each. C sits in the middle of a 9 × 5 array of cap_cmim units with the 16 Cf units around it and a ring of dummies, and the sharing T-switch lies under the unit beside C, so the switched plate carries 9.9 fF of wiring. In the filter the input pair and its tails are 2 µm units in the order T A B T T B A T, the degeneration halves are placed A B and B A on either side, and Co with the common-mode units forms one 12 × 6 array with a ring of dummies. Each long resistor of the filter's bias and CMFB is one bent rhigh, so that the loop simulates 20 rhigh instances of each extraction rather than 147 and 26 (the note "Cost of the transistor loop in ngspice").
 
