@@ -52,5 +52,4 @@ The loaded balance comes from a third bridge run at the bridge-alone balance, wi
 
 A second attempt took the lock from the first trial instead: the first trial ran two chopper periods, and the start aimed where their two averages head on a geometric approach with half of the remaining error taken each chopper period (dev run of lock at tt). It failed because the loop hardly moves in its first two chopper periods. Node A starts at its steady value for the balance, and it follows a frequency error only through its own pole of about 16 loop cycles, so the two averages of that trial were 743 601 and 743 602 Hz while the loop settled at 743 805 Hz. The start stays at the bridge-alone balance, so the extracted near-lock runs start about 500 to 930 ppm above their final frequency, and the settle rule's minimum alone then asks for 60 to 71 loop cycles (pending as near_lock_start).
 
-Two dev runs of lock at tt, each with one drawn block extracted and the other on its schematic (signoff sim with scratch configurations under build/, not kept), show which block moves the lock. With the extracted bridge and the schematic filter the loop locked 116.7 ppm below the balance of the extracted bridge alone and took 41 loop cycles. With the schematic bridge and the extracted filter it locked 381.9 ppm below the schematic bridge's balance and took 57. On the schematics of both the offset was 90 ppm (CI of bd824be), and with both extracted 472.9 ppm (CI of 83a5d96). The extracted filter therefore adds about 300 ppm. The bridge run loaded by the filter with its outputs held accounts for only part of it: at tt it moved the balance by 253 ppm with both blocks extracted and by 72 ppm on the schematics, where the loop locked 90 ppm below the balance. The loop differs from that run in the filter's outputs, which move with the control and its ripple, and in clock edges from the VCO, so those are where the search goes next, together with the unequal 2.96 fF from CHOPB into c1 that the extracted filter holds after its demodulator (the note "The filter's residual offset with mismatch").
-
+Two dev runs of lock at tt, each with one drawn block extracted and the other on its schematic (signoff sim with scratch configurations under build/, not kept), show which block moves the lock. With the extracted bridge and the schematic filter the loop locked 116.7 ppm below the balance of the extracted bridge alone and took 41 loop cycles. With the schematic bridge and the extracted filter it locked 381.9 ppm below the schematic bridge's balance and took 57. On the schematics of both the offset was 90 ppm (CI of bd824be), and with both extracted 472.9 ppm (CI of 83a5d96). The extracted filter therefore adds about 300 ppm. The bridge run loaded by the filter with its outputs held accounts for only part of it: at tt it moved the balance by 253 ppm with both blocks extracted and by 72 ppm on the schematics, where the loop locked 90 ppm below the balance. The loop differs from that run in the filter's outputs, which move with the control and its ripple, and in clock edges from the VCO, so those are where the search goes next, together with the unequal 2.96 fF from CHOPB into c1 that the extracted filter holds after its demodulator (the note "The filter's residual offset with mismatch"). A third dev run, the same as the one with the extracted filter but with the CHOPB to c1 coupling set to the 0.83 fF of its mirror CHOP to c2 (the extracted netlist edited under build/ and given to a scratch configuration as the cell's extraction), locked 369.6 ppm below the balance against 381.9 ppm, so that coupling accounts for about 12 ppm of the offset and is not its main cause.
