@@ -119,7 +119,7 @@ A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three 
 | filter_offset, bridge_mismatch (10 samples each at tt) | 190 to 212 and 85 to 101 a sample |
 | clkgen (tt, ss_cold, ff_hot) | 473, 484 and 442 of ngspice transient analysis time |
 
-The near-lock runs took 13 to 24 CPU-s a loop cycle (19.45 for lock at tt, against the stretch budget of 12, with 1 549 time points a loop cycle) and 57 to 73 loop cycles, and the benches printed about 44 000 CPU-s in all. The run took 101.5 minutes, over the plan's 90 (pending as ci_time): the loop runs start far from their lock on the extracted blocks, and each loop cycle costs about 25 % more than on the schematics. `make lock` alone takes about half an hour.
+The near-lock runs took 13 to 24 CPU-s a loop cycle (19.45 for lock at tt, against the stretch budget of 12, with 1 549 time points a loop cycle) and 57 to 73 loop cycles, and the benches printed about 44 000 CPU-s in all. The run took 101.5 minutes, over both the 75 minutes of the simulation budget and the 90 minutes that CI may take (pending as ci_time): the loop runs start far from their lock on the extracted blocks, and each loop cycle costs about 25 % more than on the schematics. `make lock` alone takes about half an hour.
 
 ## Files
 
