@@ -18,7 +18,8 @@ XMA1 DM X TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 
 XMA2 OUT VB TAIL VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMA1
 XML1 DM DM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
 XML2 OUT DM VDDA VDDA sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XML1
-XCOUT OUT VDDA cap_cmim w=16.3u l=16.3u $ 0.4 pF dominant pole of the Rv loop; 0.1 pF let it oscillate at -40 C
+XCOUT COMP VDDA cap_cmim w=32.7u l=32.7u $ 1.6 pF dominant pole of the Rv loop, to VDDA like the pass device's source
+XRZ OUT COMP VSS rhigh w=1u l=50u $ zero near the pole of Rv at X; longer lets the pole of OUT's own capacitance into the crossover
 XMPASS X OUT VDDA VDDA sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries the centre current with 0.4 V across at ss, 1.08 V
 XMOFF OUT PDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ turns the pass device off in power-down
 XRV X VSS VSS rhigh w=3u l=1432u $ four 358 um units in series, Rv = Rs/2 tracks the bridge

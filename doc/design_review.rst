@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of NAVSET was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it. A second review of the plan added four cases, a review of the first build added eight (B1 to B8), a review of the revised plan five more (R1 to R5), and the corner and layout round four (L1 to L4). Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every figure names the run that made it and comes from the schematic unless it says extracted. "CI" means the sign-off run of signoff/navset.toml that .ci/run makes, whose figures the README lists.
+The plan of NAVSET was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan and worked concrete cases through it. A second review of the plan added four cases, a review of the first build added eight (B1 to B8), a review of the revised plan five more (R1 to R5), the corner and layout round four (L1 to L4), and a stability bench of the VCO one (L5). Each finding is kept here with its failing case, its severity, the fix and the run that covers it. Every figure names the run that made it and comes from the schematic unless it says extracted. "CI" means the sign-off run of signoff/navset.toml that .ci/run makes, whose figures the README lists.
 
 Findings of the first review
 ----------------------------
@@ -213,3 +213,8 @@ Cases of the corner and layout round
      - Cascoded mirrors of equal units, 10 for the centre diode, 7 for the fixed share and 3 for each steering tail.
      - vco_free at every corner and at −40 and 125 °C, 1.08 and 1.32 V (row vco_tracking): 0.963 to 1.051. The note "VCO tracking".
 
+   * - L5
+     - The VCO's centre-current loop had 6 to 24° of phase margin, and X overshot a VB step by 76 %.
+     - blocks vco_rv_stability
+     - 74 kΩ of rhigh in series with 1.6 pF at OUT.
+     - vco_rv, at least 64.3°, note "VCO centre-current loop stability".

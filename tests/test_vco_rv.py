@@ -8,7 +8,7 @@ import pytest
 
 from navset import spice, vco_rv
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases" / "vco_rv"
 VCO = Path(__file__).parents[1] / "circuit" / "navset_vco.spice"
 
 
@@ -85,14 +85,13 @@ def test_double_injection_gives_the_loop_gain_of_a_loaded_driver():
 # ratio files
 
 def test_ratio_file_columns_are_real_then_imaginary():
-    frequency, tv, ti = vco_rv.read_ratios(CASES / "rv_ratios_three.txt")
+    frequency, tv, ti = vco_rv.read_ratios(CASES / "three.txt")
     assert frequency.tolist() == pytest.approx([1000.0, 1059.2537252, 1122.0184543])
     assert tv[0] == pytest.approx(9632.7522791 - 642.00630099j)
     assert ti[2] == pytest.approx(273.17467545 - 9.621839129j)
 
 
-@pytest.mark.parametrize("case", ["rv_ratios_no_header.txt", "rv_ratios_text.txt", "rv_ratios_truncated.txt",
-                                  "rv_ratios_nan.txt", "empty.txt", "missing.txt"])
+@pytest.mark.parametrize("case", ["no_header.txt", "text.txt", "truncated.txt", "nan.txt", "../empty.txt", "missing.txt"])
 def test_a_garbled_or_missing_ratio_file_fails(case):
     with pytest.raises(vco_rv.StabilityError):
         vco_rv.read_ratios(CASES / case)

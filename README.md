@@ -45,7 +45,7 @@ The bridge compares the charge that C removes from node A at every cycle with th
 | navset_bridge | VDDA VSS PH1 PH2 PD PRE VA VB | Rs (1.33 MΩ), R1 and R2 of 16 interleaved rhigh units 3 µm wide (one instance each in the schematic), C and 16 Cf units of 1 pF cap_cmim in one array with C in the middle, NMOS T-switches sequenced from PH2 by four NOR gates, C held empty whenever PH2 is low, the sharing switch's middle node parked on its own copy of VB, PMOS power-down header. Drawn. |
 | navset_filter | VDDA VSS VA VB CHOP CHOPB IBF PD PRE VOP VON CMO CMI | Chopped telescopic OTA with an NMOS-only input chopper, NMOS pair with rhigh degeneration and a two-stage Widlar tail, regulated NMOS cascodes, tracking PMOS cascode bias, CMFB to 0.55·VDDA whose amplifier output (CMO) and load gates (CMI) are two ports that navset_core joins, Co of 32 units of 1 pF. Drawn. |
 | navset_bias | VDDA VSS IBIAS PD IBF IBV | IBIAS diode behind a PMOS switch that PD opens, 0.2 µA sink for the VCO |
-| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv, cascoded mirrors of equal units (10 for the centre current, 7 for the fixed share, 3 for each steering tail, each share one instance with m), degenerated steering pair, 9 current-starved stages with 101 fF cap_cmim loads at f, four tap restorers on VDDD |
+| navset_vco | VDDA VDDD VSS VOP VON VB IBV PD TAPA TAPB TAPC TAPD | Amplifier forcing VB across Rv with 1.6 pF behind 74 kΩ of rhigh at its output, cascoded mirrors of equal units (10 for the centre current, 7 for the fixed share, 3 for each steering tail, each share one instance with m), degenerated steering pair, 9 current-starved stages with 101 fF cap_cmim loads at f, four tap restorers on VDDD |
 | navset_clkgen | VDDD VSS TAPA TAPB TAPC TAPD PD PH1 PH2 CHOP CHOPB FOUT | 72 MOS of static hand-written logic: PH1 = TAPA and not TAPB, PH2 = TAPC and not TAPD, a synchronous divide by 8 of static two-phase latches, break-before-make chopper outputs, FOUT buffer |
 | navset_core | VDDA VDDD VSS IBIAS PD PRE FOUT | The five blocks and their wire loads |
 
@@ -103,7 +103,7 @@ Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum st
 | navset_bias (schematic) | 7 | 0 | 0 | 1 wire load |
 | navset_bridge (extracted) | 26 | 20 | 45 | 259 |
 | navset_filter (extracted) | 63 | 20 | 72 | 675 |
-| navset_vco (schematic) | 82 instances, 101 units | 2 | 10 | 5 wire loads |
+| navset_vco (schematic) | 82 instances, 101 units | 3 | 10 | 5 wire loads |
 | navset_clkgen (schematic) | 72 | 0 | 0 | 28 wire loads |
 
 A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, operating points, a lead run and one or two trial runs of 9.5 loop cycles, about 450 CPU-s, and then runs the loop until three chopper-period averages agree within 20 ppm, with a minimum of 17·ln(1.4·e0/20 ppm) loop cycles for a start e0 away. The 17 different near-lock runs of lock, active, loop_temp and supply are made once each and shared between the benches; a bench that makes all its own runs would add 8 near-lock runs, more than CI can hold. CPU printed by each bench run of the CI run of 83a5d96 (a bench that read a shared run made by another prints only its own CPU):
@@ -127,8 +127,8 @@ The near-lock runs took 13 to 24 CPU-s a loop cycle (19.45 for lock at tt, again
 |---|---|
 | circuit/ | One SPICE subcircuit a block, and navset_core (the loop with its wire loads between blocks) |
 | layout/ | The klayout.db scripts of navset_bridge and navset_filter |
-| bench/ | ngspice decks of the deck benches (powerdown, filter_ac, filter_gain, clkgen, vco_free), the bridge_dc bench (bridge_dc.py, which finds the bridge's devices by net name in the netlist under test, and its deck text), the deck text of the command benches (loop_sources, near_lock, vco_sweep, preset_op, wakeup, loop_gain_gm, loop_gain_kv, bridge_balance, bridge_clocked, filter_offset) and the bench sources (fixture.spice) |
-| navset/ | The command benches: near-lock loop runs (loop.py), wake-up (wakeup.py), loop gain (gain.py), bridge balance, its mismatch samples and its ideal solve (bridge.py), the filter's residual offset (offset.py), the ngspice runner (spice.py) and the frequency meter (meter.py) |
+| bench/ | ngspice decks of the deck benches (powerdown, filter_ac, filter_gain, clkgen, vco_free), the bridge_dc bench (bridge_dc.py, which finds the bridge's devices by net name in the netlist under test, and its deck text), the deck text of the command benches (loop_sources, near_lock, vco_sweep, preset_op, wakeup, loop_gain_gm, loop_gain_kv, bridge_balance, bridge_clocked, filter_offset, vco_rv) and the bench sources (fixture.spice) |
+| navset/ | The command benches: near-lock loop runs (loop.py), wake-up (wakeup.py), loop gain (gain.py), bridge balance, its mismatch samples and its ideal solve (bridge.py), the filter's residual offset (offset.py), the phase margin of the VCO's centre-current loop (vco_rv.py), the ngspice runner (spice.py) and the frequency meter (meter.py) |
 | signoff/ | navset.toml (the loop and block benches that CI runs), navset_bridge.toml and navset_filter.toml (each drawn block alone, DRC, LVS and one row on its extraction), crossings.toml (the crossings, run once outside CI), the locked limits' copy and the pending list |
 | doc/ | Design review (design_review.rst), the sequencer's rules, the layout drawings, a note for each design failure in doc/notes/, and in doc/attempts/ the records of the three attempts behind a row that stands as out of reach |
 | tests/ | Unit tests, tests/cases (the project's own square waves, their generator and a small extracted-style netlist), tests/faults (planted bugs) |

@@ -16,9 +16,9 @@ The ring runs at the loop frequency f, not at 2f, and four inverters on VDDD res
 
 Running the ring at f did not halve the time points per loop cycle. The ring's slow ramps, not its edges, set the step there, and the VCO and bias alone took about 1 100 time points per µs at either frequency with a 1 ns maximum step.
 
-## Rv loop oscillation at −40 °C
+## Centre-current loop
 
-Near-lock runs at tt and −40 °C jittered by ±1 % from cycle to cycle and never settled. The bias and VCO alone at zero control showed why: after about 15 µs, X and the other nodes of the centre-current amplifier's loop began to alternate from one ring cycle to the next with growing amplitude, so the loop around the amplifier, the pass device and Rv had too little phase margin there. Its dominant pole was 0.1 pF of cap_cmim at the amplifier's output. With 0.4 pF (XCOUT, a 16.3 µm square) the same 30 µs run holds every period within 0.01 ns. The loop has no stability bench of its own yet, and it stands in the pending list.
+The amplifier, the pass device and Rv form a loop that is compensated at the amplifier's output OUT by 1.6 pF of cap_cmim to VDDA behind 74 kΩ of rhigh (1 µm by 50 µm), whose zero sits near the pole of Rv at X. The vco_rv bench breaks the loop at the pass device's drain and gives at least 64.3° of phase margin (dev runs, schematic) over the three corners, each at its own point and at −40 and 125 °C with 1.08 and 1.32 V (row vco_rv_stability, at least 45°). The earlier values of 0.1 pF and 0.4 pF without the resistor oscillated or rang, and the note "VCO centre-current loop stability" gives their runs.
 
 ## Later: tracking
 
