@@ -217,4 +217,4 @@ Cases of the corner and layout round
      - The VCO's centre-current loop had 6 to 24° of phase margin, and X overshot a VB step by 76 %.
      - blocks vco_rv_stability
      - 74 kΩ of rhigh in series with 1.6 pF at OUT.
-     - vco_rv, at least 64.3°, note "VCO centre-current loop stability".
+     - vco_rv in CI, at least 64.3°, note "VCO centre-current loop stability".

@@ -66,20 +66,21 @@ In the bridge the 16 rhigh units of Rs, R1 and R2 lie in one row in the order R1
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 83a5d96 ("CI of 83a5d96"), which passed (.ci/run exit 0, SIGNOFF OPEN with every miss on the pending list) in 101.5 minutes. In that run every bench of signoff/navset.toml simulates the Magic extraction of the bridge and the filter with the schematics of the bias, the VCO and the clock generator, which are not drawn ("extracted core" below). The sign-off command prints such a figure as "on the schematic", because part of the circuit has no layout. lock, active, loop_temp and supply share their near-lock runs: where two of them need the loop at the same corner, temperature and supply, both figures come from one run, made by whichever bench asked first (lock at tt printed the run that active made). The last column gives the same figure on the schematics in the CI run of commit bd824be, for comparison.
+The figures come from the clean-clone CI run of commit 24a2fd7 ("CI of 24a2fd7"), which passed (.ci/run exit 0, SIGNOFF OPEN with every miss on the pending list) in 85.2 minutes. In that run every bench of signoff/navset.toml simulates the Magic extraction of the bridge and the filter with the schematics of the bias, the VCO and the clock generator, which are not drawn ("extracted core" below). The sign-off command prints such a figure as "on the schematic", because part of the circuit has no layout. lock, active, loop_temp and supply share their near-lock runs: where two of them need the loop at the same corner, temperature and supply, both figures come from one run, made by whichever bench asked first (lock at tt printed the run that active made). The last column gives the same figure on the schematics in the CI run of commit bd824be, for comparison.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench | Schematic, CI of bd824be |
 |---|---|---|---|---|---|---|
-| \|f·Rs·C − 1\| at lock | 0.522 % | 0.443 % | 0.586 % | 2 % at tt, 5 % | lock | 0.425, 0.423, 0.503 % |
-| f·Rs·C at lock | 0.99478 | 0.99557 | 0.99414 | | lock | 1.00425, 1.00423, 1.00503 |
+| \|f·Rs·C − 1\| at lock | 0.521 % | 0.443 % | 0.584 % | 2 % at tt, 5 % | lock | 0.425, 0.423, 0.503 % |
+| f·Rs·C at lock | 0.99479 | 0.99557 | 0.99416 | | lock | 1.00425, 1.00423, 1.00503 |
 | Active analog current (VDDA) | 8.82 µA | | | 20 µA | active | 8.75 µA |
 | Logic current (VDDD), reported | 0.753 µA | | | | active | 0.736 µA |
 | Power-down analog current (VDDA and IBIAS pin) | | | 0.243 µA | 1 µA | powerdown | 0.257 µA |
-| Wake-up, release to within 0.1 % | 100.8 µs | 131.8 µs | 56.7 µs | 400 µs | wakeup | 89.5, 181.9, 73.1 µs |
-| Loop error at 27 °C against the line through −40 and 125 °C | −54.4 ppm | −37.7 ppm | +39.2 ppm | ±300 ppm (stretch ±100) | loop_temp | −126.0, −41.1, −18.5 ppm |
-| Supply sensitivity, 1.08 to 1.32 V, at −40 / 125 °C | 43.9 / 171.3 ppm | 181.0 / 289.1 ppm | 140.9 / 89.8 ppm | 500 ppm | supply | 44.4 / 59.6, 176.6 / 158.5, 168.2 / 1.5 ppm |
+| Wake-up, release to within 0.1 % | 102.0 µs | 117.3 µs | 57.1 µs | 400 µs | wakeup | 89.5, 181.9, 73.1 µs |
+| Loop error at 27 °C against the line through −40 and 125 °C | −47.9 ppm | −33.0 ppm | +17.9 ppm | ±300 ppm (stretch ±100) | loop_temp | −126.0, −41.1, −18.5 ppm |
+| Supply sensitivity, 1.08 to 1.32 V, at −40 / 125 °C | 50.8 / 182.8 ppm | 178.9 / 292.9 ppm | 137.0 / 85.6 ppm | 500 ppm | supply | 44.4 / 59.6, 176.6 / 158.5, 168.2 / 1.5 ppm |
 | K/(f/16), largest deviation over IBIAS 0.8, 1.0, 1.2 µA | 9.4 % | 13.8 % | 16.1 % | 20 % (project) | loop_gain | 2.9, 3.8, 12.8 % |
 | Phase margin from the loop-gain arithmetic | 64.0° | 64.9° | 65.5° | | loop_gain | 62.7°, 62.9°, 64.9° |
+| VCO centre-current loop phase margin, lowest over the corner and −40 and 125 °C at 1.08 and 1.32 V | 66.2° | 67.8° | 64.3° | 45° | vco_rv, bias and VCO | |
 | Filter DC gain, lowest over the corner, −40 and 125 °C | 85.4 dB | 82.0 dB | 83.3 dB | 80 dB (project) | filter_ac, extracted filter | 80.5 dB at ff_hot |
 | CMFB phase margin, lowest over the corner, −40 and 125 °C | 71.8° | 74.8° | 68.2° | 60° (project) | filter_ac, extracted filter | 72.2° at ff_hot |
 | Chopper break-before-make gap | 7.06 ns | 8.82 ns | 6.66 ns | 1 ns (project) | clkgen, loaded by the extracted filter | 2.84, 3.57, 2.64 ns |
@@ -92,7 +93,7 @@ The figures come from the clean-clone CI run of commit 83a5d96 ("CI of 83a5d96")
 
 The drawn blocks' own configurations passed in the same run (SIGNOFF PASS each): the bridge's LVS caught both of its planted faults, its node A leakage is 69.8 pA at ff_hot and its area 0.1626 mm², and the filter's lowest DC gain on its own bench is 81.95 dB at ss_cold and 125 °C.
 
-The extracted loop locks 0.9 to 1.1 % lower in f·Rs·C than the schematic one, mostly because the 9.9 fF of wiring on the bridge's switched plate adds to C. It also locks 310 to 920 ppm below the balance of the extracted bridge alone, which the start procedure aims at, so every near-lock run started 296 to 856 ppm from its final frequency and took 57 to 73 loop cycles (pending as near_lock_start, with the note "Near-lock start"). The loop error is met at every corner, and so is its stretch goal. The sharing switch's on-resistance stays out of reach (doc/attempts), and the filter's offset spread with mismatch misses by one sample (the note "The filter's residual offset with mismatch"). The crossings outside CI and their misses are in the note "Crossings".
+The extracted loop locks 0.9 to 1.1 % lower in f·Rs·C than the schematic one, mostly because the 9.9 fF of wiring on the bridge's switched plate adds to C. It also locks 313 to 901 ppm below the balance of the extracted bridge alone, which the start procedure aims at, so every near-lock run started 292 to 798 ppm from its final frequency and took 57 to 73 loop cycles (pending as near_lock_start, with the note "Near-lock start"). The loop error is met at every corner, and so is its stretch goal. The sharing switch's on-resistance stays out of reach (doc/attempts), and the filter's offset spread with mismatch misses by one sample (the note "The filter's residual offset with mismatch"). The crossings outside CI and their misses are in the note "Crossings".
 
 ## Simulation cost
 
@@ -106,20 +107,21 @@ Every transient run uses gear, reltol 1e-4, chgtol 1e-16 C and a 2 ns maximum st
 | navset_vco (schematic) | 82 instances, 101 units | 3 | 10 | 5 wire loads |
 | navset_clkgen (schematic) | 72 | 0 | 0 | 28 wire loads |
 
-A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, operating points, a lead run and one or two trial runs of 9.5 loop cycles, about 450 CPU-s, and then runs the loop until three chopper-period averages agree within 20 ppm, with a minimum of 17·ln(1.4·e0/20 ppm) loop cycles for a start e0 away. The 17 different near-lock runs of lock, active, loop_temp and supply are made once each and shared between the benches; a bench that makes all its own runs would add 8 near-lock runs, more than CI can hold. CPU printed by each bench run of the CI run of 83a5d96 (a bench that read a shared run made by another prints only its own CPU):
+A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three controls, operating points, a lead run and one or two trial runs of 9.5 loop cycles, about 450 CPU-s, and then runs the loop until three chopper-period averages agree within 20 ppm, with a minimum of 17·ln(1.4·e0/20 ppm) loop cycles for a start e0 away. The 17 different near-lock runs of lock, active, loop_temp and supply are made once each and shared between the benches; a bench that makes all its own runs would add 8 near-lock runs, more than CI can hold. CPU printed by each bench run of the CI run of 24a2fd7 (a bench that read a shared run made by another prints only its own CPU):
 
 | Bench (corners) | CPU-s |
 |---|---|
-| lock (tt, ss_cold, ff_hot), active (tt) | 0, 2 039, 1 642; 1 882 |
-| loop_temp (tt, ss_cold, ff_hot) | 3 344, 3 433, 3 298 |
-| supply (tt, ss_cold, ff_hot at −40 and 125 °C) | 3 707 and 3 043, 2 056 and 1 628, 1 772 and 1 507 |
-| wakeup (tt, ss_cold, ff_hot) | 2 619, 3 283, 2 625 |
-| loop_gain (tt, ss_cold, ff_hot) | 326, 383, 207 |
-| bridge_balance (tt) | 591 |
-| filter_offset, bridge_mismatch (10 samples each at tt) | 190 to 212 and 85 to 101 a sample |
-| clkgen (tt, ss_cold, ff_hot) | 473, 484 and 442 of ngspice transient analysis time |
+| lock (tt, ss_cold, ff_hot), active (tt) | 0, 1 686, 1 332; 1 561 |
+| loop_temp (tt, ss_cold, ff_hot) | 2 785, 2 941, 2 823 |
+| supply (tt, ss_cold, ff_hot at −40 and 125 °C) | 3 272 and 2 580, 1 840 and 1 453, 1 560 and 1 317 |
+| wakeup (tt, ss_cold, ff_hot) | 2 256, 2 767, 2 080 |
+| loop_gain (tt, ss_cold, ff_hot) | 332, 395, 227 |
+| vco_rv (tt, ss_cold, ff_hot) | 15, 10, 11 |
+| bridge_balance (tt) | 453 |
+| filter_offset, bridge_mismatch (10 samples each at tt) | 160 to 171 and 68 to 81 a sample |
+| clkgen (tt, ss_cold, ff_hot) | 369, 377 and 338 of ngspice transient analysis time |
 
-The near-lock runs took 13 to 24 CPU-s a loop cycle (19.45 for lock at tt, against the stretch budget of 12, with 1 549 time points a loop cycle) and 57 to 73 loop cycles, and the benches printed about 44 000 CPU-s in all. The run took 101.5 minutes, over both the 75 minutes of the simulation budget and the 90 minutes that CI may take (pending as ci_time): the loop runs start far from their lock on the extracted blocks, and each loop cycle costs about 25 % more than on the schematics. `make lock` alone takes about half an hour.
+The loop runs took 13 to 21 CPU-s a loop cycle (16.93 for lock at tt, against the stretch budget of 12, with 1 551 time points a loop cycle) and the near-lock runs 57 to 73 loop cycles, and the benches printed about 36 100 CPU-s in all. The run took 85.2 minutes, within the 90 minutes that CI may take but over the 75 minutes of the simulation budget (pending as ci_time): the loop runs start far from their lock on the extracted blocks, and each loop cycle costs about 25 % more than on the schematics. `make lock` alone takes about half an hour.
 
 ## Files
 

@@ -94,3 +94,5 @@ The loop configuration now simulates both extractions in every bench. The transi
 These lock and loop_temp runs also made a bridge run loaded by the filter (the note "Near-lock start"), 240 CPU-s each, which the benches no longer make. A near-lock run spends about 450 CPU-s before its loop run (two bridge-alone balance runs, the VCO sweep, operating points, the lead run and one or two trial runs of 9.5 loop cycles).
 
 The clean-clone CI run of commit 83a5d96, the first with every loop bench on the extracted blocks, passed in 101.5 minutes, over both the 75 minutes of the simulation budget and the 90 minutes that CI may take. Its 17 near-lock runs started 296 to 856 ppm from their final frequency and took 57 to 73 loop cycles at 13 to 24 CPU-s each, and its benches printed about 44 000 CPU-s: 29 400 in lock, active, loop_temp and supply, 8 500 in the three wake-up runs, and the rest in the block benches. The README gives the table by bench. Getting back under 90 minutes needs about 6 000 CPU-s less and under 75 minutes about 12 000, and starting the near-lock runs within 100 ppm of their lock would save about 25 loop cycles, or some 8 000 CPU-s, over the 17 runs (the note "Near-lock start").
+
+The clean-clone CI run of commit 24a2fd7, after the VCO's centre-current loop was compensated, passed in 85.2 minutes. Its near-lock runs took the same 57 to 73 loop cycles, but 13 to 21 CPU-s each (16.93 for lock at tt, with 1 551 time points a loop cycle against 1 549), and its benches printed about 36 100 CPU-s. The lower CPU per loop cycle with nearly the same time points was not traced to a cause, and the machine's speed has varied by up to 1.5 times between runs before.

@@ -18,7 +18,7 @@ Running the ring at f did not halve the time points per loop cycle. The ring's s
 
 ## Centre-current loop
 
-The amplifier, the pass device and Rv form a loop that is compensated at the amplifier's output OUT by 1.6 pF of cap_cmim to VDDA behind 74 kΩ of rhigh (1 µm by 50 µm), whose zero sits near the pole of Rv at X. The vco_rv bench breaks the loop at the pass device's drain and gives at least 64.3° of phase margin (dev runs, schematic) over the three corners, each at its own point and at −40 and 125 °C with 1.08 and 1.32 V (row vco_rv_stability, at least 45°). The earlier values of 0.1 pF and 0.4 pF without the resistor oscillated or rang, and the note "VCO centre-current loop stability" gives their runs.
+The amplifier, the pass device and Rv form a loop that is compensated at the amplifier's output OUT by 1.6 pF of cap_cmim to VDDA behind 74 kΩ of rhigh (1 µm by 50 µm), whose zero sits near the pole of Rv at X. The vco_rv bench breaks the loop at the pass device's drain and gives at least 64.3° of phase margin (CI of 24a2fd7, schematic) over the three corners, each at its own point and at −40 and 125 °C with 1.08 and 1.32 V (row vco_rv_stability, at least 45°). The earlier values of 0.1 pF and 0.4 pF without the resistor oscillated or rang, and the note "VCO centre-current loop stability" gives their runs.
 
 ## Later: tracking
 

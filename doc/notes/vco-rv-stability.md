@@ -42,4 +42,6 @@ A resistor in series with the compensation capacitor adds a zero near the pole a
 
 A longer Rz loses margin, because OUT's own capacitance (the gates of the pass device and its copy) behind Rz makes a pole that moves into the crossover. The worst point is at 1.32 V and −40 °C in every corner, where the crossover is highest.
 
-With the fix, vco_rv gives 66.2°, 67.8° and 64.3° at tt, ss_cold and ff_hot (lowest over each corner's points, dev runs, schematic), and five mismatch samples at tt give 64.8° to 66.3°. The same VB step now overshoots by 4 % at both points. vco_free at tt is unchanged (free_ratio 0.994 to 1.036, period spread at most 19 ppm, dev run).
+With the fix, vco_rv gives 66.2°, 67.8° and 64.3° at tt, ss_cold and ff_hot (lowest over each corner's points, dev runs and the CI run of 24a2fd7, schematic), and five mismatch samples at tt give 64.8° to 66.3°. The same VB step now overshoots by 4 % at both points. vco_free at tt is unchanged (free_ratio 0.994 to 1.036, period spread at most 19 ppm, dev run).
+
+In the clean-clone CI run of 24a2fd7 every row that held before the change still holds on the extracted bridge and filter: free_ratio 0.964 to 1.051 (vco_tracking), K/(f/16) within 16.1 % (loop_gain_spread), wake-up in at most 117.3 µs, loop error −47.9 to +17.9 ppm and supply sensitivity at most 292.9 ppm.
