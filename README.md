@@ -80,7 +80,7 @@ The figures come from the clean-clone CI run of commit 24a2fd7 ("CI of 24a2fd7")
 | Supply sensitivity, 1.08 to 1.32 V, at −40 / 125 °C | 50.8 / 182.8 ppm | 178.9 / 292.9 ppm | 137.0 / 85.6 ppm | 500 ppm | supply | 44.4 / 59.6, 176.6 / 158.5, 168.2 / 1.5 ppm |
 | K/(f/16), largest deviation over IBIAS 0.8, 1.0, 1.2 µA | 9.4 % | 13.8 % | 16.1 % | 20 % (project) | loop_gain | 2.9, 3.8, 12.8 % |
 | Phase margin from the loop-gain arithmetic | 64.0° | 64.9° | 65.5° | | loop_gain | 62.7°, 62.9°, 64.9° |
-| VCO centre-current loop phase margin, lowest over the corner and −40 and 125 °C at 1.08 and 1.32 V | 66.2° | 67.8° | 64.3° | 45° | vco_rv, bias and VCO | |
+| VCO centre-current loop phase margin, lowest over the corner and −40 and 125 °C at 1.08 and 1.32 V | 66.2° | 67.8° | 64.3° | 45° | vco_rv, bias and VCO, schematic | |
 | Filter DC gain, lowest over the corner, −40 and 125 °C | 85.4 dB | 82.0 dB | 83.3 dB | 80 dB (project) | filter_ac, extracted filter | 80.5 dB at ff_hot |
 | CMFB phase margin, lowest over the corner, −40 and 125 °C | 71.8° | 74.8° | 68.2° | 60° (project) | filter_ac, extracted filter | 72.2° at ff_hot |
 | Chopper break-before-make gap | 7.06 ns | 8.82 ns | 6.66 ns | 1 ns (project) | clkgen, loaded by the extracted filter | 2.84, 3.57, 2.64 ns |
