@@ -121,6 +121,12 @@ def phase_margin(frequency, gain):
     return min(found)
 
 
+def check_operating_point(log, where):
+    """Refuse an operating point that only ngspice's transient fallback found."""
+    if "transient op" in log.lower():
+        raise StabilityError(f"{where}: the operating point converged only by the transient fallback")
+
+
 # bench
 
 def corner_points(conditions):
@@ -147,6 +153,7 @@ def run_point(conditions, open_cell, name):
     body = open_cell + spice.template("vco_rv.sp", points=POINTS_PER_DECADE, start=f"{START_HZ:g}",
                                       stop=f"{STOP_HZ:g}", data=data)
     spice.run(conditions, name, body, "VCO centre-current loop gain")
+    check_operating_point((conditions.folder / f"{name}.log").read_text(), f"{name} at {conditions.label}")
     frequency, tv, ti = read_ratios(conditions.folder / data)
     return phase_margin(frequency, loop_gain(tv, ti))
 

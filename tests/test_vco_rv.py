@@ -149,3 +149,9 @@ def test_the_worst_point_in_either_order():
     assert vco_rv.worst([high, low]) == low
     with pytest.raises(vco_rv.StabilityError):
         vco_rv.worst([])
+
+
+def test_an_operating_point_from_the_transient_fallback_fails():
+    vco_rv.check_operating_point("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", "run")
+    with pytest.raises(vco_rv.StabilityError):
+        vco_rv.check_operating_point("Warning: source stepping failed\nNote: Transient op finished successfully\n", "run")

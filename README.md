@@ -121,7 +121,7 @@ A near-lock run starts with two bridge-alone balance runs, a VCO sweep at three 
 | filter_offset, bridge_mismatch (10 samples each at tt) | 160 to 171 and 68 to 81 a sample |
 | clkgen (tt, ss_cold, ff_hot) | 369, 377 and 338 of ngspice transient analysis time |
 
-The loop runs took 13 to 21 CPU-s a loop cycle (16.93 for lock at tt, against the stretch budget of 12, with 1 551 time points a loop cycle) and the near-lock runs 57 to 73 loop cycles, and the benches printed about 36 100 CPU-s in all. The run took 85.2 minutes, within the 90 minutes that CI may take but over the 75 minutes of the simulation budget (pending as ci_time): the loop runs start far from their lock on the extracted blocks, and each loop cycle costs about 25 % more than on the schematics. `make lock` alone takes about half an hour.
+The loop runs took 13 to 21 CPU-s a loop cycle (16.93 for lock at tt, against the stretch budget of 12, with 1 551 time points a loop cycle) and the near-lock runs 57 to 73 loop cycles, and the benches printed about 36 100 CPU-s in all. The run took 85.2 minutes. That is within the 90-minute limit but over the 70 minutes that the plan allows before the model's benches exist, and the model, resolution, trim and logic benches are still to come (pending as ci_time): the loop runs start far from their lock on the extracted blocks, and each loop cycle costs about 25 % more than on the schematics. `make lock` alone takes about half an hour.
 
 ## Files
 
